@@ -117,11 +117,18 @@ def test_source_hash_is_stable(copied_tree):
 
 
 @pytest.mark.parametrize(
-    "entry", ["uglis/measure/flop.py", "uglis/measure/waveform.py", "uglis/ngspice.py", "uglis/bench.py", "decks/cell.sp.j2"]
+    "entry", ["uglis/measure/flop.py", "uglis/measure/waveform.py", "uglis/ngspice.py", "uglis/bench.py", "decks/cell.sp.j2",
+               "decks/threshold.sp.j2"]
 )
 def test_source_hash_changes_with_a_measurement_source(copied_tree, entry):
     before, after = changed_hash(copied_tree, entry)
     assert before != after
+
+
+def test_source_hash_ignores_the_direct_run_deck(copied_tree):
+    shutil.copy2(ROOT / "decks" / "direct_constraint.sp.j2", copied_tree / "decks" / "direct_constraint.sp.j2")
+    before, after = changed_hash(copied_tree, "decks/direct_constraint.sp.j2")
+    assert before == after
 
 
 def test_source_hash_changes_with_a_new_measurement_file(copied_tree):

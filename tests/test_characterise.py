@@ -34,11 +34,15 @@ def result(group, values):
     # the value is also kept under the table name
     if group.kind == "constraint":
         value = values[group.tables[0]]
-        return {"pushout": value, "passfail": value - 0.003, group.tables[0]: value}
+        return {"pushout": value, "passfail": value - 0.003, group.tables[0]: value, **histories(value)}
     if group.kind == "pulse":
         value = values[group.tables[0]]
         return {"width": value, group.tables[0]: value}
     return dict(values)
+
+
+def histories(value):
+    return {"history": "open", "histories": {"open": {"pushout": value}, "closed": {"at_most": value}}}
 
 
 def fill(group, figures, misses=None):
@@ -490,6 +494,16 @@ def test_completion_runs_full_searches_at_bounded_grid_points_from_their_bracket
     assert point["passfail"] is False and "within" not in point
 
 
+def test_completion_searches_a_grid_point_of_the_primary_history_under_every_history():
+    group = constraint_group(index_1=[0.01, 0.255, 0.5, 1.5])
+    fill(group, {"rise_constraint": plane(0.05)})
+    group.measured[(0.255, 0.5)] = {"pushout": 0.0625, "reference": 0.3, "pushout_steps": 6}
+    made = completion(group)
+    assert [request[5] for request in made] == [[(group, (0.255, 0.5))]]
+    (point,) = made[0][4]
+    assert point["centre"] == pytest.approx(0.0625) and "within" not in point
+
+
 def test_completion_of_a_full_grid_runs_nothing():
     group = constraint_group()
     fill(group, {"rise_constraint": plane(0.05)})
@@ -514,7 +528,11 @@ def fake_measure(requests, label):
             if point.get("within") and centre - half_width < value <= centre + half_width:
                 results.append(within_result(centre - half_width))
                 continue
-            results.append({"pushout": value, "passfail": value - 0.003, "reference": 0.3, "pushout_steps": 6})
+            if point.get("within"):
+                results.append({"pushout": value, "reference": 0.3, "pushout_steps": 6})
+                continue
+            results.append({"pushout": value, "passfail": value - 0.003, "reference": 0.3, "pushout_steps": 6,
+                            **histories(value)})
         outcomes.append((targets, results))
     return outcomes
 

@@ -150,7 +150,9 @@ def ngspice_version():
     return match.group(1)
 
 
-SOURCES = ("uglis/ngspice.py", "uglis/bench.py", "uglis/kit.py", "uglis/cells.py", "uglis/measure", "decks")
+# the deck templates of characterisation; the direct-run check's own deck is no measurement source
+SOURCES = ("uglis/ngspice.py", "uglis/bench.py", "uglis/kit.py", "uglis/cells.py", "uglis/measure", "decks/cell.sp.j2",
+           "decks/threshold.sp.j2")
 
 
 @lru_cache(maxsize=None)

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from uglis import bench, cells, config, kit, pool, tables
+from uglis.measure import flop
 
 SETTINGS = {
     "pushout_pct": 10.0,
@@ -154,7 +155,7 @@ def flop_groups(cell, groups_kit):
             index_1, index_2 = kit.grid(groups_kit, cell.data, cell.clock, timing_type, f"{edge}_constraint")
             groups.append(Group(f"{cell.data}:{cell.clock}:{timing_type}:{edge}", cell.data, cell.clock, timing_type,
                                 "", "constraint", [f"{edge}_constraint"], index_1, index_2, CONSTRAINT_BOUND,
-                                {"check": check, "edge": edge}))
+                                {"check": check, "edge": edge, "histories": list(flop.HISTORIES)}))
     for edge, level in (("rise", "high"), ("fall", "low")):
         index_1, _ = kit.grid(groups_kit, cell.clock, cell.clock, "min_pulse_width", f"{edge}_constraint")
         groups.append(Group(f"{cell.clock}:{cell.clock}:min_pulse_width:{edge}", cell.clock, cell.clock,
@@ -183,6 +184,11 @@ def clear_plan(cell, corner, kit_):
     groups.append(Group(f"{pin}:{pin}:min_pulse_width:fall", pin, pin, "min_pulse_width", "", "clear_pulse",
                         ["fall_constraint"], index_1, [], CONSTRAINT_BOUND, {}))
     return groups
+
+
+def primary_only(group, result):
+    """A flip-flop constraint at a grid point searched under its primary history alone, as a midpoint is."""
+    return group.kind == "constraint" and "histories" not in result
 
 
 def within_half_width(group):
@@ -271,10 +277,15 @@ class Characterisation:
         for cell, corner, header, header_text, deck, group in self.all_groups():
             for x, y in group.grid_points():
                 result = group.measured.get((x, y))
-                if result is not None and "within" not in result:
+                if result is not None and "within" not in result and not primary_only(group, result):
                     continue
                 point = measurement_point(group, x, y)
-                point["centre"] = middle(*result["within"]) if result else self.estimate(group, x, y)
+                if result is None:
+                    point["centre"] = self.estimate(group, x, y)
+                elif "within" in result:
+                    point["centre"] = middle(*result["within"])
+                else:
+                    point["centre"] = result["pushout"]
                 point["half_width"] = CHECK_HALF_WIDTH
                 point["passfail"] = False
                 requests.append((deck, header_text, corner, group.kind, [point], [(group, (x, y))]))
@@ -332,6 +343,8 @@ class Characterisation:
                 if "passfail" not in result:
                     point = measurement_point(group, x, y)
                     point["pushout"] = result["pushout"]
+                    if "history" in result:
+                        point["history"] = result["history"]
                     rows.setdefault(x, []).append(((x, y), point))
             for row in rows.values():
                 requests.append((deck, header_text, corner, group.kind, [point for _, point in row],
@@ -434,6 +447,10 @@ class Characterisation:
                 if group.kind in PUSHOUT:
                     table = group.table(group.tables[0])
                     entry["passfail"] = {**table, "values": [[group.measured[(x, y)]["passfail"] for y in group.index_2] for x in group.index_1]}
+                if group.kind == "constraint":
+                    table = group.table(group.tables[0])
+                    entry["history"] = {**table, "values": [[group.measured[(x, y)]["history"] for y in group.index_2] for x in group.index_1]}
+                    entry["histories"] = {**table, "values": [[group.measured[(x, y)]["histories"] for y in group.index_2] for x in group.index_1]}
                 data["groups"].append(entry)
             data.update(static_results[(cell.name, corner.name)])
             path = self.build / "char" / cell.name / f"{corner.name}.json"

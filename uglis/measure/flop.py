@@ -14,6 +14,13 @@ PASSFAIL_HALF_WIDTH = 16e-12
 # the pass-fail margin below the pushout figure moves by at most 12.6 ps between neighbouring points of
 # dfxtp_2 at tt (median 0.2 to 3.8 ps a table), so a bracket about the neighbour's margin mostly verifies at once
 NEIGHBOUR_HALF_WIDTH = 2e-12
+# where the data's previous edge comes: in the master's closed phase (clock high) or its open phase (clock low)
+# before the clock edge that captures its value, the first clock edge for setup and the measured one for hold
+HISTORIES = ("closed", "open")
+# the history searched in full at a grid point, the worse in most of the tables of dfxtp_2 at tt; the others are run
+# at its figure and searched on only where they fail
+PRIMARY = "closed"
+CONFIRM_HALF_WIDTH = 1e-12
 
 
 def passfail_bracket(pushout, margin):
@@ -96,18 +103,22 @@ def clock_to_q(session, slew, load):
 class Constraint:
     """Setup or hold of the data pin against the rising clock, for one data edge."""
 
-    def __init__(self, session, kind, edge, related_slew, constrained_slew, load, pushout_pct=PUSHOUT_PCT):
+    def __init__(self, session, kind, edge, related_slew, constrained_slew, load, pushout_pct=PUSHOUT_PCT, history=None):
         if kind not in ("setup", "hold") or edge not in ("rise", "fall"):
             raise MeasurementError(f"no constraint {kind} {edge}")
+        history = history or PRIMARY
+        if history not in HISTORIES:
+            raise MeasurementError(f"no data history {history}")
         self.session = session
         self.kind = kind
         self.edge = edge
+        self.history = history
         self.clock_full = session.full(related_slew)
         self.data_full = session.full(constrained_slew, edge)
         self.load = load
         self.pushout = 1 + pushout_pct / 100
         self.settle = WINDOW_BASE + self.clock_full + load * 1e-12 * WINDOW_OHMS
-        self.point = f"{kind}_{edge} related {related_slew} constrained {constrained_slew}"
+        self.point = f"{kind}_{edge} {history} related {related_slew} constrained {constrained_slew}"
         # the captured value: setup captures the new data, hold keeps the old
         data_rises = edge == "rise"
         self.q_rises = data_rises if kind == "setup" else not data_rises
@@ -116,22 +127,50 @@ class Constraint:
     def simulate(self, offset):
         session = self.session
         clock_full, data_full, settle = self.clock_full, self.data_full, self.settle
-        first = clock_full + 0.1e-9
         high = max(clock_full + MARGIN, settle / 2)
-        fall = first + high
-        earliest = fall + clock_full / 2 + MARGIN + data_full / 2
-        clock = Wave(session.vdd).edge(first, clock_full).edge(fall, clock_full)
-        low_end = max(first + settle, fall + clock_full + MARGIN)
+        # the open phase before the measured clock edge, the same under every history
+        lead = max(settle / 2, clock_full + data_full + 0.5e-9)
+        new = 1 if self.edge == "rise" else 0
         if self.kind == "setup":
-            start_level = 0 if self.edge == "rise" else 1
+            # the first clock edge stores the old value, which the previous data edge brought
+            data = Wave(session.vdd, new)
+            previous = 0.1e-9 + data_full / 2
+            data.edge(previous, data_full)
+            if self.history == "open":
+                clock = Wave(session.vdd)
+                first = max(clock_full + 0.1e-9, previous + lead)
+            else:
+                clock = Wave(session.vdd, 1)
+                opening = previous + data_full / 2 + high + clock_full / 2
+                clock.edge(opening, clock_full)
+                first = opening + lead
+            clock.edge(first, clock_full)
+            fall = first + high
+            clock.edge(fall, clock_full)
+            earliest = fall + clock_full / 2 + MARGIN + data_full / 2
+            low_end = max(first + settle, fall + clock_full + MARGIN)
             second = max(low_end, earliest + offset)
-            data = Wave(session.vdd, start_level).edge(second - offset, data_full)
+            data.edge(second - offset, data_full)
             stop = max(second + settle, second - offset + data_full / 2 + settle / 2)
         else:
-            start_level = 1 if self.edge == "rise" else 0
-            lead = max(settle / 2, clock_full + data_full + 0.5e-9)
+            # the first clock edge stores the new value; the previous data edge brings the old one, which the
+            # measured edge captures and the measured data edge must leave intact
+            first = clock_full + 0.1e-9
+            clock = Wave(session.vdd).edge(first, clock_full)
+            data = Wave(session.vdd, new)
+            if self.history == "open":
+                fall = first + high
+                earliest = fall + clock_full / 2 + MARGIN + data_full / 2
+                data.edge(earliest, data_full)
+            else:
+                previous = first + clock_full / 2 + MARGIN + data_full / 2
+                data.edge(previous, data_full)
+                fall = max(first + high, previous + data_full / 2 + high + clock_full / 2)
+                earliest = fall + clock_full / 2 + MARGIN + data_full / 2
+            clock.edge(fall, clock_full)
+            low_end = max(first + settle, fall + clock_full + MARGIN)
             second = max(low_end, earliest + lead, earliest + data_full + MARGIN - offset)
-            data = Wave(session.vdd, start_level).edge(earliest, data_full).edge(second + offset, data_full)
+            data.edge(second + offset, data_full)
             stop = max(second + settle, second + offset + data_full / 2 + settle / 2)
         clock.edge(second, clock_full)
         waves = {session.cell.clock: clock, session.cell.data: data}
@@ -176,6 +215,24 @@ class Constraint:
             result.update(self.measure_passfail(pushout.value))
         return result
 
+    def confirm(self, pushout):
+        """This history's pushout figure where it exceeds `pushout` (s), else the bound that it lies at or below."""
+        captured, reference = self.outcome(self.large_offset(pushout))
+        if not captured:
+            raise MeasurementError(f"Q is wrong at a large offset ({self.session.where(self.point)})")
+        self.reference = reference
+        meets, delay = self.outcome(pushout)
+        if meets and delay <= self.pushout * reference:
+            return {"at_most": pushout * 1e9, "reference": reference * 1e9, "pushout_steps": 2}
+
+        def measured(offset):
+            ok, value = self.outcome(offset)
+            return value if ok else None
+
+        search = least_meeting(measured, self.pushout * reference, pushout + CONFIRM_HALF_WIDTH, CONFIRM_HALF_WIDTH,
+                               where=self.session.where(self.point) + " pushout")
+        return {"pushout": search.value * 1e9, "reference": reference * 1e9, "pushout_steps": search.steps + 2}
+
     def measure_passfail(self, pushout, margin=None):
         """Pass-fail from a bracket below the pushout result, about the margin of a neighbouring point where given."""
         where = self.session.where(self.point)
@@ -183,6 +240,32 @@ class Constraint:
             lambda offset: self.outcome(offset)[0], *passfail_bracket(pushout, margin), where=where + " pass-fail",
         )
         return {"passfail": search.value * 1e9, "passfail_steps": search.steps}
+
+
+def worse_of_histories(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, centre=0.0,
+                       half_width=None, passfail=True, histories=HISTORIES):
+    """The larger requirement of all histories: the primary one searched in full, each other one run at its figure."""
+    primary = PRIMARY
+    if primary not in histories or any(history not in HISTORIES for history in histories):
+        raise MeasurementError(f"histories {', '.join(histories)} do not hold the primary {primary} of {kind}")
+    measure = Constraint(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, primary)
+    found = measure.measure(centre, half_width, passfail=False)
+    figures = {primary: found}
+    worst, steps = primary, found["pushout_steps"]
+    for history in histories:
+        if history == primary:
+            continue
+        other = Constraint(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, history)
+        figures[history] = other.confirm(figures[worst]["pushout"] * 1e-9)
+        steps += figures[history]["pushout_steps"]
+        if "pushout" in figures[history]:
+            worst = history
+    result = {"pushout": figures[worst]["pushout"], "reference": figures[worst]["reference"], "pushout_steps": steps,
+              "history": worst, "histories": figures}
+    if passfail:
+        held = Constraint(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, worst)
+        result.update(held.measure_passfail(result["pushout"] * 1e-9))
+    return result
 
 
 class PulseWidth:

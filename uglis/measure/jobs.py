@@ -45,18 +45,22 @@ def run_job(engine, job):
             centre = point.get("centre")
             if centre is None:
                 centre = previous if previous is not None else 0.0
-            measure = flop.Constraint(
-                session, point["check"], point["edge"], point["related"], point["constrained"],
-                settings["constraint_load"], settings["pushout_pct"],
-            )
+            arguments = (session, point["check"], point["edge"], point["related"], point["constrained"],
+                         settings["constraint_load"], settings["pushout_pct"])
+            half_width = point.get("half_width")
+            half_width = half_width * 1e-9 if half_width else None
             if "pushout" in point:
+                measure = flop.Constraint(*arguments, history=point["history"])
                 result = measure.measure_passfail(point["pushout"] * 1e-9, margin)
                 margin = (point["pushout"] - result["passfail"]) * 1e-9
+            elif point.get("within", False):
+                # a midpoint's bound is checked under the primary history alone
+                measure = flop.Constraint(*arguments)
+                result = measure.measure(centre * 1e-9, half_width, point.get("passfail", True), True)
             else:
-                half_width = point.get("half_width")
-                result = measure.measure(centre * 1e-9, half_width * 1e-9 if half_width else None, point.get("passfail", True),
-                                         point.get("within", False))
-                previous = result.get("pushout", previous)
+                result = flop.worse_of_histories(*arguments, centre * 1e-9, half_width, point.get("passfail", True),
+                                                 tuple(point["histories"]))
+                previous = result["histories"][flop.PRIMARY]["pushout"]
         elif kind == "data_to_q":
             result = latch.data_to_q(session, point["slew"], point["load"])
         elif kind == "gate_to_q":
