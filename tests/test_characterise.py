@@ -60,8 +60,8 @@ def plane(base, slope_x=0.03, slope_y=-0.02):
     return lambda x, y: base + slope_x * x + slope_y * y
 
 
-def judged(group, last=False):
-    Characterisation.judge(None, group, last)
+def judged(group, spent=False, final=False):
+    Characterisation.judge(None, group, spent, final)
     return group
 
 
@@ -203,16 +203,27 @@ def test_judge_worst_is_by_excess_over_the_allowed_error():
     assert [a["point"] for a in group.added] == [list(small)]
 
 
-def test_index_at_its_maximum_records_a_miss_instead():
+def test_index_at_its_maximum_records_a_miss_under_the_limit():
     index = [0.01 * (k + 1) for k in range(MAXIMUM_CONSTRAINT_INDEX)]
     group = constraint_group(index, SLEWS)
-    fill(group, {"rise_constraint": plane(0.05)}, {(0.015, 0.01): {"rise_constraint": 0.0021}})
+    fill(group, {"rise_constraint": plane(0.05)}, {(0.015, 0.01): {"rise_constraint": 0.0019}})
     judged(group)
     assert group.index_1 == index
     assert group.added == []
     assert len(group.misses) == 1
     miss = group.misses[0]
     assert (miss["axis"], miss["interval"], miss["table"], miss["point"]) == (1, [0.01, 0.02], "rise_constraint", [0.015, 0.01])
+    assert miss["over_limit"] is False
+
+
+def test_index_at_its_maximum_splits_past_it_over_the_limit():
+    index = [0.01 * (k + 1) for k in range(MAXIMUM_CONSTRAINT_INDEX)]
+    group = constraint_group(index, SLEWS)
+    fill(group, {"rise_constraint": plane(0.05)}, {(0.015, 0.01): {"rise_constraint": 0.0021}})
+    judged(group)
+    assert len(group.index_1) == MAXIMUM_CONSTRAINT_INDEX + 1 and 0.015 in group.index_1
+    assert group.misses == []
+    assert [(a["value"], a["past_cap"]) for a in group.added] == [(0.015, True)]
 
 
 def test_index_one_below_its_maximum_still_splits():
@@ -225,12 +236,37 @@ def test_index_one_below_its_maximum_still_splits():
     assert group.misses == []
 
 
-def test_last_round_records_a_miss_instead():
+@pytest.mark.parametrize("excess, splits", [(0.0016, False), (0.0019, False), (0.0021, True)],
+                         ids=["over the bound", "just under the limit", "just past the limit"])
+def test_a_spent_budget_splits_only_past_the_limit(excess, splits):
+    group = constraint_group()
+    fill(group, {"rise_constraint": plane(0.05)}, {(0.255, 0.01): {"rise_constraint": excess}})
+    judged(group, spent=True)
+    if splits:
+        assert group.index_1 == [0.01, 0.255, 0.5, 1.5] and group.misses == []
+        assert group.added[0]["past_cap"] is True
+    else:
+        assert group.index_1 == SLEWS and group.added == []
+        assert [(m["interval"], m["over_limit"]) for m in group.misses] == [([0.01, 0.5], False)]
+
+
+def test_the_final_round_lists_a_miss_past_the_limit():
     group = constraint_group()
     fill(group, {"rise_constraint": plane(0.05)}, {(0.255, 0.01): {"rise_constraint": 0.0021}})
-    judged(group, last=True)
+    judged(group, spent=True, final=True)
     assert group.index_1 == SLEWS and group.added == []
-    assert [m["interval"] for m in group.misses] == [[0.01, 0.5]]
+    assert [(m["interval"], m["over_limit"]) for m in group.misses] == [([0.01, 0.5], True)]
+    assert group.misses[0]["error_ns"] == pytest.approx(0.0021)
+
+
+def test_an_interval_at_the_least_width_is_not_split_again():
+    index = [0.01, 0.01 + characterise.MINIMUM_INTERVAL, 0.5]
+    group = constraint_group(index, SLEWS)
+    centre = characterise.middle(index[0], index[1])
+    fill(group, {"rise_constraint": plane(0.05)}, {(centre, 0.01): {"rise_constraint": 0.003}})
+    judged(group, spent=True)
+    assert group.index_1 == index
+    assert [(m["interval"], m["over_limit"]) for m in group.misses] == [(index[:2], True)]
 
 
 def test_interval_with_unmeasured_check_points_is_left_for_later():
@@ -557,3 +593,66 @@ def test_bounded_checks_refine_the_grid_as_full_searches_do(tmp_path, monkeypatc
     assert bounded.table("rise_constraint") == full.table("rise_constraint")
     assert all("within" not in bounded.measured[point] for point in bounded.grid_points())
     assert [(a["axis"], a["value"]) for a in bounded.added] == [(a["axis"], a["value"]) for a in full.added]
+
+
+def pulse_fill(group, figure):
+    for point in all_points(group):
+        group.measured[point] = result(group, {group.tables[0]: figure(point[0])})
+
+
+def test_a_split_lands_on_a_kink_between_straight_neighbours():
+    group = pulse_group([0.01, 0.07, 0.13, 0.5, 1.5])
+    pulse_fill(group, lambda x: 0.1 + 0.5 * max(0.0, x - 0.09))
+    judged(group)
+    assert [a["value"] for a in group.added] == [pytest.approx(0.09)]
+    assert 0.09 in [round(x, 9) for x in group.index_1]
+
+
+def test_a_kink_in_the_first_interval_is_found_from_its_midpoint():
+    group = pulse_group([0.01, 0.07, 0.13, 0.5])
+    pulse_fill(group, lambda x: 0.1 + 0.5 * max(0.0, 0.05 - x))
+    judged(group)
+    assert [a["value"] for a in group.added] == [pytest.approx(0.05)]
+
+
+def test_a_bump_that_no_pair_of_lines_explains_is_split_at_its_midpoint():
+    group = constraint_group()
+    fill(group, {"rise_constraint": plane(0.05)}, {(0.255, 0.01): {"rise_constraint": 0.0021}})
+    judged(group)
+    assert [a["value"] for a in group.added] == [0.255]
+
+
+def figures_by_group(functions):
+    def measure(requests, label):
+        outcomes = []
+        for deck, header_text, corner, kind, points, targets in requests:
+            results = []
+            for point, (group, key) in zip(points, targets):
+                value = functions[group.name](key[0])
+                results.append({"width": value, group.tables[0]: value})
+            outcomes.append((targets, results))
+        return outcomes
+    return measure
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["steep first", "mild first"])
+def test_only_the_table_past_the_limit_is_refined_past_the_budget(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(characterise, "MAXIMUM_ROUNDS", 1)
+    steep = pulse_group()
+    steep.name = "steep"
+    mild = pulse_group()
+    mild.name = "mild"
+    # a bend that bilinear interpolation misses by 4.8 ps at 0.255 ns, and a bow that it misses by 1.7 ps
+    functions = {"steep": lambda x: 0.1 + 0.05 * max(0.0, x - 0.2),
+                 "mild": lambda x: 0.1 + 0.0017 * (1 - abs(x - 0.255) / 0.245) if x < 0.5 else 0.1}
+    work = Characterisation.__new__(Characterisation)
+    work.build = tmp_path
+    named = type("Named", (), {"name": "test"})()
+    work.items = [(named, named, None, "header", "deck", [steep, mild][::order])]
+    work.measure = figures_by_group(functions)
+    work.run()
+    assert steep.added and all(a["past_cap"] for a in steep.added)
+    assert not any(m["over_limit"] for m in steep.misses)
+    assert mild.added == [] and mild.index_1 == SLEWS
+    assert [(m["interval"], m["over_limit"]) for m in mild.misses] == [([0.01, 0.5], False)]
+    assert mild.misses[0]["error_ns"] == pytest.approx(0.0017)

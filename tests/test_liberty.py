@@ -106,11 +106,38 @@ def flop_data(misses=None):
     }
 
 
-def test_cell_text_keeps_a_group_with_interpolation_misses():
-    # the misses stand in the grid report and in signoff/pending; the direct-run check is the gate
-    miss = {"axis": 1, "interval": [0.01, 0.5], "table": "rise_constraint", "point": [0.255, 0.01],
-            "error_ns": 0.0031, "allowed_ns": 0.002}
-    assert cell_text(flop_data([miss]), KIT) == cell_text(flop_data(), KIT)
+def grid_miss(error, over_limit):
+    return {"axis": 1, "interval": [0.01, 0.5], "table": "rise_constraint", "point": [0.255, 0.01],
+            "error_ns": error, "allowed_ns": 0.0015, "over_limit": over_limit}
+
+
+def test_cell_text_keeps_a_group_with_misses_under_the_limit():
+    # such misses stand in the grid report and in signoff/pending, and the arc stays
+    assert cell_text(flop_data([grid_miss(0.0019, False)]), KIT) == cell_text(flop_data(), KIT)
+    assert liberty.over_limit(flop_data([grid_miss(0.0019, False)])) == []
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["under first", "past first"])
+def test_over_limit_names_only_the_misses_past_the_limit(order):
+    found = liberty.over_limit(flop_data([grid_miss(0.0019, False), grid_miss(0.0021, True)][::order]))
+    assert found == ["D:CLK:setup_rising:rise rise_constraint misses 2.10 ps at [0.255, 0.01]"]
+
+
+def test_a_cell_with_a_table_past_the_limit_is_left_out_of_the_library(tmp_path, monkeypatch):
+    monkeypatch.setattr(liberty, "cell_sigma", lambda *arguments: {})
+    corner = config.corner("tt_025C_1v80")
+    record = tmp_path / "char" / DFXTP / f"{corner.name}.json"
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps(flop_data([grid_miss(0.0021, True)])))
+    stale = tmp_path / "lib" / corner.name / "cells" / f"{DFXTP}.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("cell (old) {}\n")
+    lines = []
+    assert liberty.write(tmp_path, corner, [DFXTP], report=lines.append) == []
+    assert lines == [f"left out {DFXTP} at {corner.name}: D:CLK:setup_rising:rise rise_constraint misses 2.10 ps at [0.255, 0.01]"]
+    assert not stale.exists()
+    merged = liberty.merge(tmp_path, corner.name, [DFXTP]).read_text()
+    assert "cell (" not in merged
 
 
 def test_cell_text_is_a_cell_group_the_parser_reads():

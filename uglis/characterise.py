@@ -15,12 +15,17 @@ DELAY_BOUND = (5.0, 2.0)
 # the direct-run check places the data edge 2 ps either side of the written value, so the grid keeps
 # interpolation 0.5 ps inside that margin for the search's 0.1 ps resolution and the solver's step noise
 CONSTRAINT_BOUND = (0.0, 1.5)
+CONSTRAINT_LIMIT = (0.0, 2.0)
 CHECK_HALF_WIDTH = 0.01
+# the caps on index points and rounds are a budget: an interval that still misses the specification's limit
+# is split past them, for at most EXTRA_ROUNDS more rounds and down to MINIMUM_INTERVAL ns
 MAXIMUM_INDEX = 14
-# constraint grids stop at eleven points an axis within the CI budget, counted at the start of a round;
-# the midpoints of the last grid are still run, and what misses is reported with its error
 MAXIMUM_CONSTRAINT_INDEX = 11
 MAXIMUM_ROUNDS = 4
+EXTRA_ROUNDS = 6
+MINIMUM_INTERVAL = 0.002
+# a kink estimate closer than this share of the interval to an end is moved in to it
+KINK_MARGIN = 0.1
 DELAY_KINDS = ("clock_to_q", "inverting_delay", "data_to_q", "gate_to_q", "clear_to_q")
 # searches over an offset; the first run of a group goes by rows, later ones start from the table
 SEARCHES = ("constraint", "latch_constraint", "recovery", "removal")
@@ -52,10 +57,15 @@ class Group:
     bound: tuple
     point: dict
     deck: object = None
+    limit: tuple = None
     measured: dict = field(default_factory=dict)
     checked: set = field(default_factory=set)
     added: list = field(default_factory=list)
     misses: list = field(default_factory=list)
+
+    def __post_init__(self):
+        if self.limit is None:
+            self.limit = CONSTRAINT_LIMIT if self.bound == CONSTRAINT_BOUND else self.bound
 
     def grid_points(self):
         if self.index_2:
@@ -191,6 +201,58 @@ def primary_only(group, result):
     return group.kind == "constraint" and "histories" not in result
 
 
+def crossing_of(first, second):
+    """Abscissa where two lines, each given by two (x, y) points, meet; None where they do not."""
+    (x1, y1), (x2, y2) = first
+    (x3, y3), (x4, y4) = second
+    slope_a = (y2 - y1) / (x2 - x1)
+    slope_b = (y4 - y3) / (x4 - x3)
+    if slope_a == slope_b:
+        return None
+    return (y3 - y1 + slope_a * x1 - slope_b * x3) / (slope_a - slope_b)
+
+
+def kink(group, axis, interval, name, point):
+    """Where to split an interval: at the crossing of the straight lines beside a kink, else at its midpoint.
+
+    The lines run through the neighbouring intervals along the axis and through the measured midpoint, on the
+    line of the other index that holds the worst check point. A crossing is taken where it lies inside the interval
+    and the two lines reproduce the midpoint within the bound.
+    """
+    low, high = interval
+    centre = middle(low, high)
+    index = group.index_1 if axis == 1 else group.index_2
+    other = point[1] if axis == 1 else point[0]
+    table = group.table(name)
+
+    def table_value(x):
+        return tables.lookup(table, x, other) if axis == 1 else tables.lookup(table, other, x)
+
+    measured = value_of(group, group.measured[(centre, other) if axis == 1 else (other, centre)], name)
+    position = index.index(low)
+    left = [(x, table_value(x)) for x in index[max(position - 1, 0):position + 1]] if position > 0 else None
+    right = [(x, table_value(x)) for x in index[position + 1:position + 3]] if position + 2 < len(index) else None
+    lines = []
+    if left and right:
+        lines.append((left, right))
+    if left:
+        lines.append((left, [(centre, measured), (high, table_value(high))]))
+    if right:
+        lines.append(([(low, table_value(low)), (centre, measured)], right))
+    allowed = tables.allowed_error(measured, *group.bound)
+    for first, second in lines:
+        found = crossing_of(first, second)
+        if found is None or not low < found < high:
+            continue
+        line = first if centre <= found else second
+        (x1, y1), (x2, y2) = line
+        if abs(y1 + (y2 - y1) * (centre - x1) / (x2 - x1) - measured) > allowed / 2:
+            continue
+        margin = KINK_MARGIN * (high - low)
+        return round(min(max(found, low + margin), high - margin), 9)
+    return centre
+
+
 def within_half_width(group):
     """The bound of a constraint check, in ns; it must not depend on the figure that the check leaves unknown."""
     percent, picoseconds = group.bound
@@ -306,17 +368,19 @@ class Characterisation:
         for cell, corner, header, header_text, deck, groups in self.items:
             for group in groups:
                 pending_points.append(((cell, corner, header, header_text, deck, group), group.grid_points()))
-        for round_number in range(MAXIMUM_ROUNDS + 1):
+        round_number = 0
+        while True:
             missing = [(item, [p for p in points if p not in item[5].measured]) for item, points in pending_points]
             self.store(self.requests_for([entry for entry in missing if entry[1]]), f"round {round_number}")
+            final = round_number >= MAXIMUM_ROUNDS + EXTRA_ROUNDS
             if round_number > 0:
                 for item in self.all_groups():
-                    self.judge(item[5], round_number == MAXIMUM_ROUNDS)
+                    self.judge(item[5], round_number >= MAXIMUM_ROUNDS, final)
                 self.complete(f"round {round_number} grid")
             pending_points = []
             for item in self.all_groups():
                 group = item[5]
-                if round_number == MAXIMUM_ROUNDS:
+                if final:
                     continue
                 points = []
                 for axis in (1, 2) if group.index_2 else (1,):
@@ -329,6 +393,7 @@ class Characterisation:
             self.dump(round_number)
             if not pending_points:
                 break
+            round_number += 1
         # a last split may leave grid points unmeasured
         self.complete("last points")
 
@@ -369,7 +434,9 @@ class Characterisation:
             for group in groups:
                 yield (cell, corner, header, header_text, deck, group)
 
-    def judge(self, group, last):
+    def judge(self, group, spent, final=False):
+        """Split each interval whose midpoints miss the bound, at a kink where one shows; once the budget is spent,
+        split only where the specification's limit is missed, and list every other miss with its error."""
         splits = {1: [], 2: []}
         for axis in (1, 2) if group.index_2 else (1,):
             for interval in group.intervals(axis):
@@ -379,6 +446,7 @@ class Characterisation:
                 if any(p not in group.measured for p in points):
                     continue
                 worst = None
+                over_limit = False
                 for point in points:
                     # a check that bounds its figure lies inside the bound by its two runs
                     if "within" in group.measured[point]:
@@ -389,20 +457,24 @@ class Characterisation:
                         measured = value_of(group, group.measured[point], name)
                         error = abs(predicted - measured)
                         allowed = tables.allowed_error(measured, *group.bound)
+                        over_limit = over_limit or error > tables.allowed_error(measured, *group.limit)
                         if error > allowed and (worst is None or error - allowed > worst[0] - worst[1]):
                             worst = (error, allowed, name, point)
                 group.checked.add((axis, interval))
                 if worst is None:
                     continue
                 index = group.index_1 if axis == 1 else group.index_2
-                limit = MAXIMUM_CONSTRAINT_INDEX if group.kind in SEARCHES + PULSE_KINDS else MAXIMUM_INDEX
-                if last or len(index) >= limit:
-                    group.misses.append({"axis": axis, "interval": list(interval), "table": worst[2], "point": list(worst[3]),
-                                         "error_ns": worst[0], "allowed_ns": worst[1]})
+                cap = MAXIMUM_CONSTRAINT_INDEX if group.kind in SEARCHES + PULSE_KINDS else MAXIMUM_INDEX
+                capped = spent or len(index) >= cap
+                narrow = interval[1] - interval[0] <= MINIMUM_INTERVAL
+                record = {"axis": axis, "table": worst[2], "point": list(worst[3]), "error_ns": worst[0],
+                          "allowed_ns": worst[1]}
+                if final or narrow or (capped and not over_limit):
+                    group.misses.append({**record, "interval": list(interval), "over_limit": over_limit})
                 else:
-                    splits[axis].append(split_at)
-                    group.added.append({"axis": axis, "value": split_at, "table": worst[2], "point": list(worst[3]),
-                                        "error_ns": worst[0], "allowed_ns": worst[1]})
+                    value = kink(group, axis, interval, worst[2], worst[3])
+                    splits[axis].append(value)
+                    group.added.append({**record, "value": value, "past_cap": capped})
         for axis, values in splits.items():
             index = group.index_1 if axis == 1 else group.index_2
             for value in values:

@@ -21,6 +21,8 @@ HISTORIES = ("closed", "open")
 # at its figure and searched on only where they fail
 PRIMARY = "closed"
 CONFIRM_HALF_WIDTH = 1e-12
+# from the previous data edge to the clock edge that ends a closed phase; 0.1 ns and 8 ns gave the same hold
+CLOSED_GAP = 0.1e-9
 
 
 def passfail_bracket(pushout, margin):
@@ -128,8 +130,6 @@ class Constraint:
         session = self.session
         clock_full, data_full, settle = self.clock_full, self.data_full, self.settle
         high = max(clock_full + MARGIN, settle / 2)
-        # the open phase before the measured clock edge, the same under every history
-        lead = max(settle / 2, clock_full + data_full + 0.5e-9)
         new = 1 if self.edge == "rise" else 0
         if self.kind == "setup":
             # the first clock edge stores the old value, which the previous data edge brought
@@ -138,12 +138,12 @@ class Constraint:
             data.edge(previous, data_full)
             if self.history == "open":
                 clock = Wave(session.vdd)
-                first = max(clock_full + 0.1e-9, previous + lead)
+                first = previous + data_full / 2 + settle / 2 + clock_full / 2
             else:
                 clock = Wave(session.vdd, 1)
-                opening = previous + data_full / 2 + high + clock_full / 2
+                opening = previous + data_full / 2 + CLOSED_GAP + clock_full / 2
                 clock.edge(opening, clock_full)
-                first = opening + lead
+                first = opening + clock_full + settle / 2
             clock.edge(first, clock_full)
             fall = first + high
             clock.edge(fall, clock_full)
@@ -158,6 +158,8 @@ class Constraint:
             first = clock_full + 0.1e-9
             clock = Wave(session.vdd).edge(first, clock_full)
             data = Wave(session.vdd, new)
+            # the open phase before the measured clock edge, the same under every history
+            lead = max(settle / 2, clock_full + data_full + 0.5e-9)
             if self.history == "open":
                 fall = first + high
                 earliest = fall + clock_full / 2 + MARGIN + data_full / 2
@@ -165,7 +167,7 @@ class Constraint:
             else:
                 previous = first + clock_full / 2 + MARGIN + data_full / 2
                 data.edge(previous, data_full)
-                fall = max(first + high, previous + data_full / 2 + high + clock_full / 2)
+                fall = max(first + high, previous + data_full / 2 + CLOSED_GAP + clock_full / 2)
                 earliest = fall + clock_full / 2 + MARGIN + data_full / 2
             clock.edge(fall, clock_full)
             low_end = max(first + settle, fall + clock_full + MARGIN)

@@ -165,7 +165,28 @@ def cell_sigma(build, corner_name, data, kit_name):
     return {group["name"]: lvf.sigma_tables(record, group)}
 
 
-def write(build, corner, cell_names, kit_name="sky130hd"):
+def over_limit(data):
+    """Tables whose refined grid still misses the specification's limit between points; such a cell is not written."""
+    found = []
+    for group in data["groups"]:
+        for miss in group.get("misses", []):
+            if miss.get("over_limit"):
+                found.append(f"{group['name']} {miss['table']} misses {miss['error_ns'] * 1e3:.2f} ps at {miss['point']}")
+    return found
+
+
+def written_cells(build, corner_name, cell_names, kit_name="sky130hd"):
+    """The cells of the written library: those whose tables all meet the limit between points."""
+    kit_ = kit.kit(kit_name)
+    kept = []
+    for name in cell_names:
+        full = kit_.cell_name(name)
+        if not over_limit(characterise.load(build, full, corner_name)):
+            kept.append(name)
+    return kept
+
+
+def write(build, corner, cell_names, kit_name="sky130hd", report=print):
     kit_ = kit.kit(kit_name)
     header = kit.read_header(kit_, corner.name)
     folder = Path(build) / "lib" / corner.name
@@ -174,6 +195,11 @@ def write(build, corner, cell_names, kit_name="sky130hd"):
     for name in cell_names:
         full = kit_.cell_name(name)
         data = characterise.load(build, full, corner.name)
+        missed = over_limit(data)
+        if missed:
+            (folder / "cells" / f"{full}.lib").unlink(missing_ok=True)
+            report(f"left out {full} at {corner.name}: {'; '.join(missed)}")
+            continue
         write_atomic(folder / "cells" / f"{full}.lib", cell_text(data, kit_, cell_sigma(build, corner.name, data, kit_name)))
         written.append(folder / "cells" / f"{full}.lib")
     return written
@@ -183,7 +209,7 @@ def merge(build, corner_name, cell_names, kit_name="sky130hd"):
     kit_ = kit.kit(kit_name)
     folder = Path(build) / "lib" / corner_name
     parts = [(folder / "header.lib").read_text()]
-    for name in cell_names:
+    for name in written_cells(build, corner_name, cell_names, kit_name):
         parts.append((folder / "cells" / f"{kit_.cell_name(name)}.lib").read_text())
     parts.append("}\n")
     target = folder / f"uglis_{corner_name}.lib"
