@@ -14,7 +14,7 @@ EXTRACTED = $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/uglis_$(corner).lib)
 STAMP = $(BUILD)/char/stamp.$(subst $(space),.,$(strip $(CORNERS)))
 
-.PHONY: library extract characterise lvf liberty verilog samples release release-samples report variation sensitivity check-constraints check-sigma kit-report signoff test benchmark clean
+.PHONY: library extract characterise lvf liberty verilog samples release release-samples report variation histories sensitivity check-constraints check-sigma kit-report signoff test benchmark clean
 
 library: $(LIBRARIES)
 
@@ -84,6 +84,14 @@ VARIATION ?= doc/variation_tt_025C_1v80.txt
 
 variation: $(EXTRACTED)
 	$(UGLIS) variation --corner tt_025C_1v80 --draws 200 --workers $(LVF_WORKERS) --output $(VARIATION)
+
+HISTORIES ?= doc/histories_tt_025C_1v80.txt
+# the history report allows at most eight worker processes
+HISTORY_WORKERS ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
+
+# setup and hold of dfxtp_2 under each data history; a report, not a CI stage
+histories: $(EXTRACTED)
+	$(UGLIS) histories --corner tt_025C_1v80 --workers $(HISTORY_WORKERS) --output $(HISTORIES)
 
 SENSITIVITY ?= doc/sensitivity_tt_025C_1v80.txt
 

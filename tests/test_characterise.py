@@ -260,7 +260,7 @@ def test_the_final_round_lists_a_miss_past_the_limit():
 
 
 def test_an_interval_at_the_least_width_is_not_split_again():
-    index = [0.01, 0.01 + characterise.MINIMUM_INTERVAL, 0.5]
+    index = [0.01, 0.0104, 0.5]
     group = constraint_group(index, SLEWS)
     centre = characterise.middle(index[0], index[1])
     fill(group, {"rise_constraint": plane(0.05)}, {(centre, 0.01): {"rise_constraint": 0.003}})
@@ -656,3 +656,21 @@ def test_only_the_table_past_the_limit_is_refined_past_the_budget(tmp_path, monk
     assert mild.added == [] and mild.index_1 == SLEWS
     assert [(m["interval"], m["over_limit"]) for m in mild.misses] == [([0.01, 0.5], False)]
     assert mild.misses[0]["error_ns"] == pytest.approx(0.0017)
+
+
+def test_a_cell_centre_miss_from_curvature_along_the_other_index_splits_that_index():
+    group = constraint_group()
+    # straight along the clock transition, bent along the data transition
+    fill(group, {"rise_constraint": lambda x, y: 0.05 + 0.02 * x + 0.1 * (y / 1.5) ** 2})
+    judged(group)
+    assert {a["axis"] for a in group.added} == {2}
+    assert group.index_1 == SLEWS and len(group.index_2) == 5
+
+
+@pytest.mark.parametrize("transpose", [False, True], ids=["bent along index 1", "bent along index 2"])
+def test_a_miss_is_owned_by_the_bent_index_in_either_orientation(transpose):
+    group = constraint_group()
+    bend = lambda a, b: 0.05 + 0.02 * b + 0.1 * (a / 1.5) ** 2
+    fill(group, {"rise_constraint": (lambda x, y: bend(y, x)) if transpose else bend})
+    judged(group)
+    assert {a["axis"] for a in group.added} == ({2} if transpose else {1})

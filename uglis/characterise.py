@@ -18,12 +18,12 @@ CONSTRAINT_BOUND = (0.0, 1.5)
 CONSTRAINT_LIMIT = (0.0, 2.0)
 CHECK_HALF_WIDTH = 0.01
 # the caps on index points and rounds are a budget: an interval that still misses the specification's limit
-# is split past them, for at most EXTRA_ROUNDS more rounds and down to MINIMUM_INTERVAL ns
+# is split past them, for at most EXTRA_ROUNDS more rounds and down to MINIMUM_SHARE of its index's span
 MAXIMUM_INDEX = 14
 MAXIMUM_CONSTRAINT_INDEX = 11
 MAXIMUM_ROUNDS = 4
 EXTRA_ROUNDS = 6
-MINIMUM_INTERVAL = 0.002
+MINIMUM_SHARE = 0.001
 # a kink estimate closer than this share of the interval to an end is moved in to it
 KINK_MARGIN = 0.1
 DELAY_KINDS = ("clock_to_q", "inverting_delay", "data_to_q", "gate_to_q", "clear_to_q")
@@ -199,6 +199,47 @@ def clear_plan(cell, corner, kit_):
 def primary_only(group, result):
     """A flip-flop constraint at a grid point searched under its primary history alone, as a midpoint is."""
     return group.kind == "constraint" and "histories" not in result
+
+
+def point_miss(group, name, point):
+    """(error, allowed, past the limit, table, point) where the bilinear value misses the bound, else None."""
+    predicted = tables.lookup(group.table(name), point[0], point[1])
+    measured = value_of(group, group.measured[point], name)
+    error = abs(predicted - measured)
+    allowed = tables.allowed_error(measured, *group.bound)
+    if error <= allowed:
+        return None
+    return (error, allowed, error > tables.allowed_error(measured, *group.limit), name, point)
+
+
+def figure_at(group, point, name):
+    """A measured figure, or the middle of the bracket of a check that only bounds it."""
+    result = group.measured[point]
+    if "within" in result:
+        return middle(*result["within"])
+    return value_of(group, result, name)
+
+
+def owning_interval(group, axis, interval, name, point):
+    """The interval whose index a check point's miss belongs to."""
+    other_axis = 2 if axis == 1 else 1
+    other_index = group.index_2 if axis == 1 else group.index_1
+    coordinate = point[1] if axis == 1 else point[0]
+    if not other_index or coordinate in other_index:
+        return (axis, interval)
+    low = max(value for value in other_index if value < coordinate)
+    high = min(value for value in other_index if value > coordinate)
+    centre = point[0] if axis == 1 else point[1]
+    edges = [(centre, low), (centre, high)] if axis == 1 else [(low, centre), (high, centre)]
+    if any(edge not in group.measured for edge in edges):
+        return (axis, interval)
+    table = group.table(name)
+    edge_values = [figure_at(group, edge, name) for edge in edges]
+    along_other = figure_at(group, point, name) - 0.5 * sum(edge_values)
+    along_own = 0.5 * sum(value - tables.lookup(table, *edge) for value, edge in zip(edge_values, edges))
+    if abs(along_other) > abs(along_own):
+        return (other_axis, (low, high))
+    return (axis, interval)
 
 
 def crossing_of(first, second):
@@ -436,8 +477,13 @@ class Characterisation:
 
     def judge(self, group, spent, final=False):
         """Split each interval whose midpoints miss the bound, at a kink where one shows; once the budget is spent,
-        split only where the specification's limit is missed, and list every other miss with its error."""
-        splits = {1: [], 2: []}
+        split only where the specification's limit is missed, and list every other miss with its error.
+
+        A miss on a grid line of the other index belongs to the interval checked. A miss at the centre of a cell is
+        the sum of interpolation along each index, and it belongs to the index whose part is the larger: along the
+        other index that part is the centre against the mean of the interval's two points on the cell's edges.
+        """
+        found = {}
         for axis in (1, 2) if group.index_2 else (1,):
             for interval in group.intervals(axis):
                 if (axis, interval) in group.checked:
@@ -445,36 +491,35 @@ class Characterisation:
                 split_at, points = group.check_points(axis, interval)
                 if any(p not in group.measured for p in points):
                     continue
-                worst = None
-                over_limit = False
+                group.checked.add((axis, interval))
+                found.setdefault((axis, interval), [])
                 for point in points:
                     # a check that bounds its figure lies inside the bound by its two runs
                     if "within" in group.measured[point]:
                         continue
                     for name in group.tables:
-                        table = group.table(name)
-                        predicted = tables.lookup(table, point[0], point[1])
-                        measured = value_of(group, group.measured[point], name)
-                        error = abs(predicted - measured)
-                        allowed = tables.allowed_error(measured, *group.bound)
-                        over_limit = over_limit or error > tables.allowed_error(measured, *group.limit)
-                        if error > allowed and (worst is None or error - allowed > worst[0] - worst[1]):
-                            worst = (error, allowed, name, point)
-                group.checked.add((axis, interval))
-                if worst is None:
-                    continue
-                index = group.index_1 if axis == 1 else group.index_2
-                cap = MAXIMUM_CONSTRAINT_INDEX if group.kind in SEARCHES + PULSE_KINDS else MAXIMUM_INDEX
-                capped = spent or len(index) >= cap
-                narrow = interval[1] - interval[0] <= MINIMUM_INTERVAL
-                record = {"axis": axis, "table": worst[2], "point": list(worst[3]), "error_ns": worst[0],
-                          "allowed_ns": worst[1]}
-                if final or narrow or (capped and not over_limit):
-                    group.misses.append({**record, "interval": list(interval), "over_limit": over_limit})
-                else:
-                    value = kink(group, axis, interval, worst[2], worst[3])
-                    splits[axis].append(value)
-                    group.added.append({**record, "value": value, "past_cap": capped})
+                        miss = point_miss(group, name, point)
+                        if miss is None:
+                            continue
+                        owner = owning_interval(group, axis, interval, name, point)
+                        found.setdefault(owner, []).append(miss)
+        splits = {1: [], 2: []}
+        for (axis, interval), misses in found.items():
+            index = group.index_1 if axis == 1 else group.index_2
+            if not misses or interval not in group.intervals(axis):
+                continue
+            error, allowed, over, name, point = max(misses, key=lambda miss: miss[0] - miss[1])
+            over_limit = any(miss[2] for miss in misses)
+            cap = MAXIMUM_CONSTRAINT_INDEX if group.kind in SEARCHES + PULSE_KINDS else MAXIMUM_INDEX
+            capped = spent or len(index) >= cap
+            narrow = interval[1] - interval[0] <= MINIMUM_SHARE * (index[-1] - index[0])
+            record = {"axis": axis, "table": name, "point": list(point), "error_ns": error, "allowed_ns": allowed}
+            if final or narrow or (capped and not over_limit):
+                group.misses.append({**record, "interval": list(interval), "over_limit": over_limit})
+            else:
+                value = kink(group, axis, interval, name, point)
+                splits[axis].append(value)
+                group.added.append({**record, "value": value, "past_cap": capped})
         for axis, values in splits.items():
             index = group.index_1 if axis == 1 else group.index_2
             for value in values:

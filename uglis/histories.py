@@ -83,7 +83,8 @@ def spread(results):
         key = (result["check"], result["edge"], result["clock"], result["data"])
         rows.setdefault(key, {})[result["history"]] = result["pushout"]
     table = []
-    for key, figures in rows.items():
+    order = {pair: place for place, pair in enumerate(TABLES)}
+    for key, figures in sorted(rows.items(), key=lambda item: (order.get(item[0][:2], len(order)), item[0][2:])):
         missing = [history for history in flop.HISTORIES if history not in figures]
         if missing:
             raise HistoryError(f"{key[0]} {key[1]} at ({key[2]}, {key[3]}) has no figure under {', '.join(missing)}")
