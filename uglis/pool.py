@@ -99,6 +99,15 @@ class Progress:
         print(f"{self.label}: {self.done}/{self.total} jobs, about {left:.0f} s left", file=self.stream, flush=True)
 
 
+def outcomes(jobs, pending, workers, run_root):
+    """(index, outcome) of each pending job, as the pool's workers finish their chunks."""
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(workers, initializer=_start, initargs=(str(Path(run_root).resolve()),),
+                      maxtasksperchild=1) as workers_pool:
+        for finished in workers_pool.imap_unordered(execute_chunk, chunks(jobs, pending, workers)):
+            yield from finished
+
+
 def run(jobs, workers, cache_folder, run_root, label="jobs"):
     """Run measurement jobs in a pool of single-threaded workers; cached jobs are not run again."""
     cache = Cache(cache_folder)
@@ -107,7 +116,7 @@ def run(jobs, workers, cache_folder, run_root, label="jobs"):
     for index, job in enumerate(jobs):
         key = cache.key(job["deck_key"], job["kind"], job["points"], job["settings"])
         job["cache_key"] = key
-        cached = cache.get(key)
+        cached = cache.get(key, len(job["points"]))
         if cached is not None:
             results[index] = cached
         else:
@@ -115,23 +124,21 @@ def run(jobs, workers, cache_folder, run_root, label="jobs"):
     progress = Progress(len(pending), label)
     errors = []
     if pending:
-        context = multiprocessing.get_context("spawn")
-        with context.Pool(workers, initializer=_start, initargs=(str(Path(run_root).resolve()),),
-                          maxtasksperchild=1) as workers_pool:
-            for outcomes in workers_pool.imap_unordered(execute_chunk, chunks(jobs, pending, workers)):
-                for index, outcome in outcomes:
-                    progress.step()
-                    if "error" in outcome:
-                        errors.append(outcome["error"])
-                        continue
-                    results[index] = outcome["results"]
-                    cache.put(jobs[index]["cache_key"], outcome["results"])
-                    costs.append({
-                        "kind": jobs[index]["kind"], "corner": jobs[index]["corner"], "cell": jobs[index]["cell"],
-                        "points": len(jobs[index]["points"]),
-                        "runs": sum(result.get("runs", 0) for result in outcome["results"]),
-                        "seconds": outcome["seconds"],
-                    })
+        for index, outcome in outcomes(jobs, pending, workers, run_root):
+            progress.step()
+            if "error" in outcome:
+                errors.append(outcome["error"])
+                continue
+            results[index] = outcome["results"]
+            cache.put(jobs[index]["cache_key"], outcome["results"])
+            costs.append({
+                "kind": jobs[index]["kind"], "corner": jobs[index]["corner"], "cell": jobs[index]["cell"],
+                "points": len(jobs[index]["points"]),
+                "runs": sum(result.get("runs", 0) for result in outcome["results"]),
+                "seconds": outcome["seconds"],
+            })
     if errors:
-        raise RuntimeError("measurement failed:\n" + "\n".join(errors))
+        from uglis.measure import MeasurementError
+
+        raise MeasurementError("measurement failed:\n" + "\n".join(errors))
     return results
