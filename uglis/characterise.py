@@ -415,10 +415,9 @@ class Characterisation:
         return results
 
     def write(self, static_results):
-        costs = self.build / "char" / "costs.json"
-        costs.parent.mkdir(parents=True, exist_ok=True)
-        costs.write_text(json.dumps(pool.costs, indent=0))
-        written = []
+        from uglis import files
+
+        texts = {self.build / "char" / "costs.json": json.dumps(pool.costs, indent=0)}
         for cell, corner, header, header_text, deck, groups in self.items:
             data = {
                 "cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
@@ -436,11 +435,8 @@ class Characterisation:
                     entry["passfail"] = {**table, "values": [[group.measured[(x, y)]["passfail"] for y in group.index_2] for x in group.index_1]}
                 data["groups"].append(entry)
             data.update(static_results[(cell.name, corner.name)])
-            path = self.build / "char" / cell.name / f"{corner.name}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(data, indent=1))
-            written.append(path)
-        return written
+            texts[self.build / "char" / cell.name / f"{corner.name}.json"] = json.dumps(data, indent=1)
+        return files.write_all(texts)[1:]
 
 
 def capacitance_levels(cell, pin):
@@ -471,7 +467,10 @@ def leakage_states(cell):
 
 def load(build, cell_name, corner_name):
     """One cell's characterisation at one corner, as `write` left it in build/char."""
+    from uglis import files
+
     path = Path(build) / "char" / cell_name / f"{corner_name}.json"
-    if not path.exists():
-        raise FileNotFoundError(f"no characterisation {path}")
-    return json.loads(path.read_text())
+    data = files.read_json(path, "characterisation record")
+    if not isinstance(data, dict) or not isinstance(data.get("groups"), list) or data.get("cell") != cell_name:
+        raise files.InputError(f"{path}: not a characterisation record of {cell_name}")
+    return data

@@ -1,7 +1,6 @@
-import json
 from pathlib import Path
 
-from uglis import characterise
+from uglis import characterise, files
 from uglis import kit as kits
 
 
@@ -33,10 +32,12 @@ def grids(build, cell_names, corners, kit_name="sky130hd"):
 def costs(build):
     """Counted jobs, points and transient runs per kind and corner, with their core-seconds."""
     path = Path(build) / "char" / "costs.json"
-    if not path.exists():
-        raise FileNotFoundError(f"no cost record {path}")
+    entries = files.read_json(path, "cost record")
+    fields = ("cell", "corner", "kind", "points", "runs", "seconds")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) and all(name in entry for name in fields) for entry in entries):
+        raise ReportError(f"{path}: not a list of job costs with {', '.join(fields)}")
     totals = {}
-    for entry in json.loads(path.read_text()):
+    for entry in entries:
         key = (entry["cell"], entry["corner"], entry["kind"])
         total = totals.setdefault(key, {"jobs": 0, "points": 0, "runs": 0, "seconds": 0.0})
         total["jobs"] += 1
@@ -58,7 +59,7 @@ KIT_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps
 ERROR_BINS = (5.0, 10.0, 20.0, 50.0)
 
 
-class ReportError(ValueError):
+class ReportError(files.InputError):
     pass
 
 
@@ -69,21 +70,27 @@ def read_kit_comparison(path):
     path = Path(path)
     if not path.exists():
         raise ReportError(f"no kit comparison {path}; run signoff first")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != KIT_COLUMNS:
-            raise ReportError(f"{path.name}: columns {reader.fieldnames} are not {', '.join(KIT_COLUMNS)}")
-        rows = []
-        for number, row in enumerate(reader, start=2):
-            try:
-                own, kit_value = float(row["own_ps"]), float(row["kit_ps"])
-            except (TypeError, ValueError) as error:
-                raise ReportError(f"{path.name} line {number}: {error}") from error
-            if not (abs(own) < float("inf") and abs(kit_value) < float("inf")):
-                raise ReportError(f"{path.name} line {number}: a value is not finite")
-            if kit_value == 0:
-                raise ReportError(f"{path.name} line {number}: the kit value is 0, so no relative error exists")
-            rows.append({**row, "own_ps": own, "kit_ps": kit_value})
+    try:
+        with open(path, newline="") as handle:
+            return comparison_rows(path, csv.DictReader(handle))
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise ReportError(f"{path}: not a comparison table ({error})") from None
+
+
+def comparison_rows(path, reader):
+    if tuple(reader.fieldnames or ()) != KIT_COLUMNS:
+        raise ReportError(f"{path.name}: columns {reader.fieldnames} are not {', '.join(KIT_COLUMNS)}")
+    rows = []
+    for number, row in enumerate(reader, start=2):
+        try:
+            own, kit_value = float(row["own_ps"]), float(row["kit_ps"])
+        except (TypeError, ValueError) as error:
+            raise ReportError(f"{path.name} line {number}: {error}") from error
+        if not (abs(own) < float("inf") and abs(kit_value) < float("inf")):
+            raise ReportError(f"{path.name} line {number}: a value is not finite")
+        if kit_value == 0:
+            raise ReportError(f"{path.name} line {number}: the kit value is 0, so no relative error exists")
+        rows.append({**row, "own_ps": own, "kit_ps": kit_value})
     if not rows:
         raise ReportError(f"{path.name}: no rows")
     return rows
@@ -181,7 +188,15 @@ def kit_errors(paths):
 
 
 def kit_plot(paths, output):
-    """One histogram of the relative error against the kit per arc class and corner, as a PNG."""
+    """One histogram of the relative error against the kit per arc class and corner, written as a PNG."""
+    output = Path(output)
+    files.write_all({output: kit_png(paths)})
+    return output
+
+
+def kit_png(paths):
+    """The bytes of the PNG of kit_plot."""
+    import io
     import statistics
 
     import matplotlib
@@ -209,9 +224,7 @@ def kit_plot(paths, output):
             axis.set_xlabel("|own - kit| / |kit| (%), last bin 50% and over", fontsize=8)
             axis.set_ylabel("entries", fontsize=8)
     figure.tight_layout()
-    output = Path(output)
-    temporary = output.with_name(output.name + ".part")
-    figure.savefig(temporary, format="png", dpi=80)
+    image = io.BytesIO()
+    figure.savefig(image, format="png", dpi=80)
     pyplot.close(figure)
-    temporary.rename(output)
-    return output
+    return image.getvalue()

@@ -1,12 +1,14 @@
 import json
 from pathlib import Path
 
+from uglis import files
+
+
+def record_text(record):
+    return json.dumps(record, indent=1) + "\n"
+
 
 def write_record(record, path):
     """Write a JSON record whole or not at all."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".json.part")
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    temporary.rename(path)
-    return path
+    files.write_all({path: record_text(record)})
+    return Path(path)

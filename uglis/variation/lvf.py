@@ -98,8 +98,8 @@ def read(path):
     if not path.exists():
         raise MeasurementError(f"no Monte Carlo record {path}")
     try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
+        record = json.loads(path.read_bytes())
+    except ValueError as error:
         raise MeasurementError(f"{path} is not JSON: {error}") from error
     if not isinstance(record, dict) or record.get("generator") != GENERATOR:
         raise MeasurementError(f"{path} was not written by {GENERATOR}")

@@ -136,13 +136,17 @@ def arc_draws(cell, corner, arc, points, draws, base_seed, workers, build="build
     }
 
 
+def record_path(build, cell, corner_name):
+    return Path(build) / "variation" / f"{cell}.{corner_name}.json"
+
+
 def write(record, build="build"):
-    return write_record(record, Path(build) / "variation" / f"{record['cell']}.{record['corner']}.json")
+    return write_record(record, record_path(build, record["cell"], record["corner"]))
 
 
 def read(path):
     record = json.loads(Path(path).read_text())
-    if record.get("generator") != GENERATOR:
+    if not isinstance(record, dict) or record.get("generator") != GENERATOR:
         raise MeasurementError(f"{path} was not written by {GENERATOR}")
     return record
 

@@ -174,8 +174,12 @@ def coefficients(record):
     return {entry["model"]: entry["coefficient"] for entry in record["types"]}
 
 
+def record_path(build, cell, corner_name):
+    return Path(build) / "variation" / f"threshold.{cell}.{corner_name}.json"
+
+
 def write(record, build="build"):
-    return write_record(record, Path(build) / "variation" / f"threshold.{record['cell']}.{record['corner']}.json")
+    return write_record(record, record_path(build, record["cell"], record["corner"]))
 
 
 def table(record):

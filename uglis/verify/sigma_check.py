@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy
@@ -251,7 +252,11 @@ def earlier(build, cell, corner_name, group, positions, label=LABEL, base_seed=B
     path = lvf.record_path(build, cell, corner_name, label)
     if not path.exists():
         return None
-    record = lvf.read(path)
+    try:
+        record = lvf.read(path)
+    except MeasurementError as error:
+        print(f"uglis: Monte Carlo record {path} is damaged ({error}), measured again", file=sys.stderr, flush=True)
+        return None
     same = (
         record["base_seed"] == base_seed and len(record["draws"]) == draws
         and [tuple(position) for position in record["positions"]] == [tuple(position) for position in positions]
@@ -268,12 +273,16 @@ def earlier(build, cell, corner_name, group, positions, label=LABEL, base_seed=B
 def check(build, corner, liberty, workers, kit_name="sky130hd", points=None, report=print):
     """Fresh draws at the fixed points of each cell against the written sigma; returns the comparison rows."""
     points = POINTS if points is None else points
-    rows = []
+    # every cell's inputs before the first draw
+    inputs = []
     for cell, positions in points.items():
         full = kit.kit(kit_name).cell_name(cell)
         group = lvf.delay_group(characterise.load(build, full, corner.name), full)
         written = written_sigma(liberty, full, group["name"])
         table_record = lvf.read(lvf.record_path(build, full, corner.name))
+        inputs.append((full, positions, group, written, table_record))
+    rows = []
+    for full, positions, group, written, table_record in inputs:
         fresh_record = earlier(build, full, corner.name, group, positions)
         if fresh_record is None:
             fresh_record = lvf.measure(full, corner, positions, DRAWS, BASE_SEED, workers, build, kit_name, LABEL)

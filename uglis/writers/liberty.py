@@ -1,11 +1,10 @@
 import math
-import os
 import re
 from pathlib import Path
 
 import jinja2
 
-from uglis import cells, characterise, kit
+from uglis import cells, characterise, files, kit
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 THRESHOLDS = (
@@ -59,23 +58,20 @@ def environment():
 
 def area(kit_, cell_name):
     lef = kit_.root / "libs.ref" / kit_.library / "lef" / f"{kit_.library}.lef"
-    text = lef.read_text()
+    try:
+        text = lef.read_text()
+    except FileNotFoundError:
+        raise FileNotFoundError(f"{lef}: no kit LEF") from None
+    except UnicodeDecodeError as error:
+        raise files.InputError(f"{lef}: not text ({error.reason} at byte {error.start})") from None
     match = re.search(rf"MACRO {re.escape(cell_name)}\s*\n.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", text, re.DOTALL)
     if not match:
-        raise WriterError(f"no SIZE for {cell_name} in the kit LEF")
+        raise files.InputError(f"{lef}: no SIZE for {cell_name}")
     return float(match.group(1)) * float(match.group(2))
 
 
 def when(levels):
     return "&".join(pin if level else f"!{pin}" for pin, level in levels.items())
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + f".{os.getpid()}.tmp")
-    temporary.write_text(text)
-    temporary.replace(path)
 
 
 def sigma_groups(tables, group_name):
@@ -165,27 +161,20 @@ def cell_sigma(build, corner_name, data, kit_name):
     return {group["name"]: lvf.sigma_tables(record, group)}
 
 
-def write(build, corner, cell_names, kit_name="sky130hd"):
+def render(build, corner, cell_names, kit_name="sky130hd"):
+    """{path: text} of a corner's header, its cell files and the merged library, all rendered before any is written."""
     kit_ = kit.kit(kit_name)
     header = kit.read_header(kit_, corner.name)
     folder = Path(build) / "lib" / corner.name
-    write_atomic(folder / "header.lib", header_text(corner, header))
-    written = []
+    texts = {folder / "header.lib": header_text(corner, header)}
     for name in cell_names:
         full = kit_.cell_name(name)
         data = characterise.load(build, full, corner.name)
-        write_atomic(folder / "cells" / f"{full}.lib", cell_text(data, kit_, cell_sigma(build, corner.name, data, kit_name)))
-        written.append(folder / "cells" / f"{full}.lib")
-    return written
+        texts[folder / "cells" / f"{full}.lib"] = cell_text(data, kit_, cell_sigma(build, corner.name, data, kit_name))
+    texts[folder / f"uglis_{corner.name}.lib"] = "".join(texts.values()) + "}\n"
+    return texts
 
 
-def merge(build, corner_name, cell_names, kit_name="sky130hd"):
-    kit_ = kit.kit(kit_name)
-    folder = Path(build) / "lib" / corner_name
-    parts = [(folder / "header.lib").read_text()]
-    for name in cell_names:
-        parts.append((folder / "cells" / f"{kit_.cell_name(name)}.lib").read_text())
-    parts.append("}\n")
-    target = folder / f"uglis_{corner_name}.lib"
-    write_atomic(target, "".join(parts))
-    return target
+def write(build, corner, cell_names, kit_name="sky130hd"):
+    """The header, cell files and merged library of one corner, every one written or none."""
+    return files.write_all(render(build, corner, cell_names, kit_name))

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import jinja2
 
-from uglis import bench, cells, characterise, kit, tables
-from uglis.writers.liberty import TEMPLATES, WriterError, write_atomic
+from uglis import bench, cells, characterise, files, kit, tables
+from uglis.writers.liberty import TEMPLATES, WriterError
 
 # every specify number is its table's value at these transitions (ns) and this load (pF)
 SLEW = 0.1
@@ -186,17 +186,20 @@ def module_text(data, ports, generator):
         outputs=[port for port in ports if port in cell.outputs], model=model, paths=paths, checks=checks)
 
 
-def write(build, corner, cell_names, kit_name="sky130hd"):
+def render(build, corner, cell_names, kit_name="sky130hd"):
+    """{path: text} of every cell's model, all rendered before any is written."""
     kit_ = kit.kit(kit_name)
-    written = []
+    texts = {}
     for name in cell_names:
         full = kit_.cell_name(name)
         data = characterise.load(build, full, corner.name)
         if data.get("corner") != corner.name:
             raise WriterError(f"{full}: build/char/{full}/{corner.name}.json holds corner {data.get('corner')}")
         ports = signal_ports(Path(build) / "extracted" / f"{full}.spice", cells.cell(full))
-        text = module_text(data, ports, f"uglis verilog --corners {corner.name}")
-        path = Path(build) / "verilog" / f"{full}.v"
-        write_atomic(path, text)
-        written.append(path)
-    return written
+        texts[Path(build) / "verilog" / f"{full}.v"] = module_text(data, ports, f"uglis verilog --corners {corner.name}")
+    return texts
+
+
+def write(build, corner, cell_names, kit_name="sky130hd"):
+    """Every cell's model, written all or none."""
+    return files.write_all(render(build, corner, cell_names, kit_name))
