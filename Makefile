@@ -2,11 +2,14 @@ PYTHON ?= python3
 CONFIG ?= signoff/uglis.toml
 BUILD ?= build
 UGLIS = $(PYTHON) -m uglis.cli --config $(CONFIG) --build $(BUILD)
+# the answer of a uglis query; a failed query stops make with its error line, and clean and test ask none
+answer = $(if $(filter 0,$(.SHELLSTATUS)),$(1),$(error $(1)))
+query = $(if $(filter-out clean test,$(or $(MAKECMDGOALS),library)),$(call answer,$(shell $(UGLIS) $(1) 2>&1)))
 WORKERS ?= $(shell nproc)
-CELLS ?= $(shell $(UGLIS) cells)
+CELLS ?= $(call query,cells)
 # flip-flops whose D setup and hold the direct-run check runs
 CHECKED_CELLS ?= sky130_fd_sc_hd__dfxtp_2
-CORNERS ?= $(shell $(UGLIS) corners)
+CORNERS ?= $(call query,corners)
 comma = ,
 empty =
 space = $(empty) $(empty)
@@ -71,8 +74,8 @@ release:
 
 release-samples:
 	mkdir -p lib/release
-	for corner in $$($(PYTHON) -m uglis.cli --config $(RELEASE_CONFIG) corners); do \
-		cp $(RELEASE_BUILD)/lib/$$corner/uglis_$$corner.lib lib/release/uglis_$$corner.lib; done
+	corners=$$($(PYTHON) -m uglis.cli --config $(RELEASE_CONFIG) corners) && for corner in $$corners; do \
+		cp $(RELEASE_BUILD)/lib/$$corner/uglis_$$corner.lib lib/release/uglis_$$corner.lib || exit 1; done
 	for cell in $(RELEASE_SAMPLES); do cp $(RELEASE_BUILD)/verilog/$$cell.v verilog/$$cell.v; done
 
 REPORT ?= doc/grids.txt
