@@ -1,0 +1,9 @@
+include = "signoff/uglis.limits.toml"
+kit = "nokit"
+
+[library]
+cells = ["sky130_fd_sc_hd__dfxtp_2"]
+
+[[corner]]
+name = "tt_025C_1v80"
+lib = ["build/lib/tt_025C_1v80/uglis_tt_025C_1v80.lib"]
