@@ -85,6 +85,72 @@ Models
 Kit Liberty header
    For each corner the kit Liberty of the same name supplies units, thresholds, slew thresholds, slew_derate_from_library, operating conditions and the normalized driver waveform. A header without any of these is an error that names the missing attribute. The header's lu_table_templates hold placeholder indices, so the starting grids are read from index_1 and index_2 of each cell's own timing groups at that corner.
 
+Bad input
+~~~~~~~~~
+
+Every file and setting that the Makefile and ``uglis`` read is checked where it is read. A missing or damaged one stops the command with one line on stderr, ``uglis: FILE OR SETTING: WHAT IS WRONG``, and a non-zero status. A bug in the code is not caught and still shows its traceback. The Makefile takes its cells and corners from ``uglis cells`` and ``uglis corners``, and a failed query stops make with the uglis line; ``make clean`` and ``make test`` ask for neither.
+
+A command renders everything it writes before it writes anything. Each file then goes to a hidden temporary name beside it, and all are renamed once every one is written, so a failed run leaves the previous outputs as they were, with no new header.lib beside an old library, no half set of cell files and no temporary file. This holds for the header, cell files and merged library of ``uglis liberty``, the models of ``uglis verilog``, the records and costs.json of ``uglis characterise``, the reports and plots of ``report``, ``kit-report``, ``variation``, ``sensitivity`` and ``sigma-pilot``, and the Monte Carlo and threshold records. ``uglis lvf`` reads the inputs of every cell before the first draw and writes all the records once every cell is drawn, so a failure in the last cell loses the draws of the others.
+
+A damaged cache entry is never read as a value. The command names it, for example ``uglis: cache entry build/cache/ab/KEY.json is damaged (Expecting value: line 1 column 1 (char 0)), measured again``, runs the job again, and the new result replaces the entry. The sigma check and the sigma pilot keep each cell's draws in build/variation/fresh and build/variation/pilot as soon as they are drawn, for a later run to reuse, and treat a damaged one of those records the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file or setting
+     - read by
+     - refused when
+   * - configuration (``--config``, ``CONFIG``) and its include
+     - every command and the Makefile
+     - it is missing, is not TOML (the line names the file and the TOML error), has a [[corner]] without a name, a corner without process, vdd or temp or with a value of the wrong type, no corner, or a library.cells that is not a list of names; ``uglis cells`` and ``uglis corners`` also refuse an empty list
+   * - ``kit`` in the configuration
+     - every command that reads the kit
+     - it names no kit of uglis/kit.py
+   * - ``PDK_ROOT``
+     - every command that reads the kit
+     - it is not set, or holds no folder of the kit
+   * - kit Liberty of each corner
+     - characterise, liberty, bench, lvf, variation, sensitivity, the checks, benchmark
+     - it is missing, its header is cut short or lacks an attribute, or a cell group is missing or cut short
+   * - kit LEF
+     - liberty
+     - it is missing or holds no SIZE for a cell
+   * - model library (libs.tech/combined/sky130.lib.spice)
+     - the commands that simulate
+     - it is missing or lacks the section of a corner's process; damage further in stops ngspice, whose error names the deck
+   * - build/extracted/CELL.spice
+     - characterise, verilog, lvf, variation, sensitivity, check-constraints, bench, benchmark
+     - it is missing, holds another subcircuit, or holds a line that the reader does not know
+   * - build/cache/XX/KEY.json
+     - characterise
+     - it is not JSON, is not a list of results, or holds another count of results than the job's points; it is then measured again
+   * - build/char/CELL/CORNER.json
+     - liberty, verilog, report, lvf, check-sigma, sigma-pilot
+     - it is missing, cut short, or not a record of that cell
+   * - build/char/costs.json
+     - ``report --costs``
+     - it is missing, cut short, or an entry lacks a field
+   * - build/variation/lvf/CELL.CORNER.json
+     - liberty, check-sigma, sigma-pilot
+     - it is missing, is not JSON, or lacks a key
+   * - build/variation/CELL.CORNER.json
+     - sensitivity
+     - it is not JSON or not a Monte Carlo record, before any run; a missing one is noted in the report
+   * - written Liberty (``--liberty``)
+     - check-constraints, check-sigma
+     - it is missing, the checked cell is cut short, or its text does not parse; check-sigma prints FAIL after the line
+   * - models/reference.CORNER.csv
+     - kit-report
+     - it is missing, is not text, has other columns, or holds a value that is not a number
+   * - ``--workers``, ``--draws``, ``--repeats`` (``WORKERS``, ``LVF_WORKERS``)
+     - the commands that take them
+     - the value is not a whole number of one or more
+   * - ``--corners``, ``--corner``, ``--cells``
+     - the commands that take them
+     - the list has an empty name, a corner is not in the configuration, a cell is not among its cells (for lvf, among the cells with an LVF arc), or a one-corner command gets two
+
+doc/sigma_points.txt is read only by a test, never by the Makefile or ``uglis``.
+
 The input driver is a linear ramp. A transition index t is a ramp whose time between the slew thresholds is t times the derate, so with thresholds of 20% and 80% and a derate of 1 the full swing takes t/0.6.
 
 Cells and arcs
