@@ -133,10 +133,10 @@ def test_a_cell_with_a_table_past_the_limit_is_left_out_of_the_library(tmp_path,
     stale.parent.mkdir(parents=True)
     stale.write_text("cell (old) {}\n")
     lines = []
-    assert liberty.write(tmp_path, corner, [DFXTP], report=lines.append) == []
+    written = liberty.write(tmp_path, corner, [DFXTP], report=lines.append)
     assert lines == [f"left out {DFXTP} at {corner.name}: D:CLK:setup_rising:rise rise_constraint misses 2.10 ps at [0.255, 0.01]"]
-    assert not stale.exists()
-    merged = liberty.merge(tmp_path, corner.name, [DFXTP]).read_text()
+    assert not stale.exists() and stale not in written
+    merged = (tmp_path / "lib" / corner.name / f"uglis_{corner.name}.lib").read_text()
     assert "cell (" not in merged
 
 
