@@ -6,8 +6,8 @@
 
 vvpwr vpwr 0 {{ vdd }}
 vvgnd vgnd 0 0
-vclk clk 0 pwl({{ clock }})
-vd d 0 pwl({{ runs[0].data }})
+vclk clk 0 pwl({{ histories[0].clock }})
+vd d 0 pwl({{ histories[0].runs[0].data }})
 {%- for net, level in held %}
 v{{ net }} {{ net }} 0 {{ level }}
 {%- endfor %}
@@ -16,13 +16,16 @@ cload q 0 {{ load }}
 
 .control
 save v(clk) v(q)
-{%- for run in runs %}
+{%- for history in histories %}
+alter @vclk[pwl] = [ {{ history.clock }} ]
+{%- for run in history.runs %}
 alter @vd[pwl] = [ {{ run.data }} ]
-tran {{ step }} {{ stop }} 0 {{ maximum_step }}
-meas tran {{ run.name }}_delay trig v(clk) val={{ clock_level }} td={{ trigger_after }} rise=1 targ v(q) val={{ q_level }} td={{ target_after }} {{ q_edge }}=last
-meas tran {{ run.name }}_before find v(q) at={{ before }}
-meas tran {{ run.name }}_middle find v(q) at={{ middle }}
-meas tran {{ run.name }}_end find v(q) at={{ end }}
+tran {{ step }} {{ history.stop }} 0 {{ maximum_step }}
+meas tran {{ run.name }}_delay trig v(clk) val={{ clock_level }} td={{ history.trigger_after }} rise=1 targ v(q) val={{ q_level }} td={{ history.target_after }} {{ q_edge }}=last
+meas tran {{ run.name }}_before find v(q) at={{ history.before }}
+meas tran {{ run.name }}_middle find v(q) at={{ history.middle }}
+meas tran {{ run.name }}_end find v(q) at={{ history.end }}
+{%- endfor %}
 {%- endfor %}
 echo {{ marker }}
 .endc

@@ -7,7 +7,7 @@ import pytest
 from uglis import cli, config
 from uglis import kit as kits
 from uglis.verify import constraints
-from uglis.verify.constraints import CheckError, Point
+from uglis.verify.constraints import HISTORIES, CheckError, Point
 
 TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
@@ -30,15 +30,20 @@ class Header:
             self.numbers[f"slew_upper_threshold_pct_{edge}"] = 80
 
 
-def measured(q_rises, inside=1.05, outside=1.2, **changes):
-    """Figures of three runs that settle; inside and outside clock-to-Q as shares of the reference."""
+def measured(q_rises, inside=1.05, outside=1.2, shares=None, **changes):
+    """Figures of three runs that settle under each history; inside and outside clock-to-Q as shares of the reference.
+
+    `shares` gives a history its own (inside, outside) pair.
+    """
     old, new = (0.0, VDD) if q_rises else (VDD, 0.0)
     values = {}
-    for run, share in (("reference", 1.0), ("inside", inside), ("outside", outside)):
-        values[f"{run}_delay"] = REFERENCE * share
-        values[f"{run}_before"] = old
-        values[f"{run}_middle"] = new
-        values[f"{run}_end"] = new
+    for history in HISTORIES:
+        inside_share, outside_share = (shares or {}).get(history, (inside, outside))
+        for run, share in (("reference", 1.0), ("inside", inside_share), ("outside", outside_share)):
+            values[f"{history}_{run}_delay"] = REFERENCE * share
+            values[f"{history}_{run}_before"] = old
+            values[f"{history}_{run}_middle"] = new
+            values[f"{history}_{run}_end"] = new
     values.update(changes)
     return values
 
@@ -68,6 +73,18 @@ def crossing(corners, level, after):
 def corners(text):
     numbers = [float(item) for item in text.split()]
     return list(zip(numbers[::2], numbers[1::2]))
+
+
+def level_at(corners, moment):
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if t0 <= moment <= t1:
+            return v0 + (moment - t0) * (v1 - v0) / (t1 - t0)
+    raise AssertionError("no level")
+
+
+def ramp_spans(corners):
+    """(start, end) of each ramp of a PWL wave."""
+    return [(t0, t1) for (t0, v0), (t1, v1) in zip(corners, corners[1:]) if v0 != v1]
 
 
 def test_points_are_the_fixed_list():
@@ -117,32 +134,36 @@ def test_a_netlist_with_other_ports_is_refused():
         constraints.subcircuit_ports(NETLIST, "sky130_fd_sc_hd__dfxtp_1")
 
 
+@pytest.mark.parametrize("history", HISTORIES)
 @pytest.mark.parametrize("threshold", [50, 30])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_setup_places_inside_data_two_picoseconds_earlier(edge, threshold):
+def test_setup_places_inside_data_two_picoseconds_earlier(edge, threshold, history):
     header = Header(threshold)
     point = Point("setup", edge, 0.3, 1.2)
-    timing = constraints.stimulus(point, header, VDD, 0.1627)
+    timing = constraints.stimulus(point, header, VDD, 0.1627, history)
     clock = corners(timing["clock"])
     measured_at = crossing(clock, threshold / 100 * VDD, timing["trigger_after"])
     assert measured_at == pytest.approx(timing["measured"], abs=1e-15)
     moments = {}
     for run in timing["runs"]:
         data = corners(run["data"])
-        assert data[0][1] == (VDD if edge == "fall" else 0.0)
-        moments[run["name"]] = crossing(data, threshold / 100 * VDD, 0.0)
-    assert measured_at - moments["inside"] == pytest.approx(0.1627e-9 + 2e-12, abs=1e-15)
-    assert measured_at - moments["outside"] == pytest.approx(0.1627e-9 - 2e-12, abs=1e-15)
-    assert measured_at - moments["reference"] > 2e-9
+        assert data[0][1] == (VDD if edge == "rise" else 0.0)
+        previous = crossing(data, threshold / 100 * VDD, 0.0)
+        assert previous == pytest.approx(timing["previous"], abs=1e-15)
+        moments[run["name"]] = crossing(data, threshold / 100 * VDD, previous + 1e-12)
+    assert measured_at - moments[f"{history}_inside"] == pytest.approx(0.1627e-9 + 2e-12, abs=1e-15)
+    assert measured_at - moments[f"{history}_outside"] == pytest.approx(0.1627e-9 - 2e-12, abs=1e-15)
+    assert measured_at - moments[f"{history}_reference"] > 2e-9
     assert timing["q_edge"] == edge
 
 
+@pytest.mark.parametrize("history", HISTORIES)
 @pytest.mark.parametrize("threshold", [50, 30])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_hold_places_inside_data_change_two_picoseconds_later(edge, threshold):
+def test_hold_places_inside_data_change_two_picoseconds_later(edge, threshold, history):
     header = Header(threshold)
     point = Point("hold", edge, 0.9, 0.2)
-    timing = constraints.stimulus(point, header, VDD, -0.018)
+    timing = constraints.stimulus(point, header, VDD, -0.018, history)
     level = threshold / 100 * VDD
     measured_at = crossing(corners(timing["clock"]), level, timing["trigger_after"])
     moments = {}
@@ -152,33 +173,76 @@ def test_hold_places_inside_data_change_two_picoseconds_later(edge, threshold):
         capture = crossing(data, level, 0.0)
         assert capture < measured_at - 1e-9
         moments[run["name"]] = crossing(data, level, capture + 1e-12)
-    assert moments["inside"] - measured_at == pytest.approx(-0.018e-9 + 2e-12, abs=1e-15)
-    assert moments["outside"] - measured_at == pytest.approx(-0.018e-9 - 2e-12, abs=1e-15)
-    assert moments["reference"] - measured_at > 2e-9
+    assert moments[f"{history}_inside"] - measured_at == pytest.approx(-0.018e-9 + 2e-12, abs=1e-15)
+    assert moments[f"{history}_outside"] - measured_at == pytest.approx(-0.018e-9 - 2e-12, abs=1e-15)
+    assert moments[f"{history}_reference"] - measured_at > 2e-9
     assert timing["q_edge"] == ("fall" if edge == "rise" else "rise")
-    assert timing["middle"] > moments["reference"] + 1e-9
+    assert timing["middle"] > moments[f"{history}_reference"] + 1e-9
 
 
-def test_a_hold_change_back_over_the_capturing_edge_is_refused():
+@pytest.mark.parametrize("history", HISTORIES)
+@pytest.mark.parametrize("threshold", [50, 30])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("kind, written", [("setup", 0.1627), ("hold", -0.018)])
+def test_the_previous_data_edge_lies_in_the_phase_of_its_history(kind, written, edge, threshold, history):
+    point = Point(kind, edge, 0.9, 0.2)
+    timing = constraints.stimulus(point, Header(threshold), VDD, written, history)
+    clock = corners(timing["clock"])
+    level = VDD if history == "closed" else 0.0
+    spans = {tuple(ramp_spans(corners(run["data"]))[0]) for run in timing["runs"]}
+    assert len(spans) == 1
+    begin, end = spans.pop()
+    assert begin < timing["previous"] < end
+    assert level_at(clock, begin) == level and level_at(clock, end) == level
+    assert all(value == level for time, value in clock if begin <= time <= end)
+    assert clock[0][1] == (VDD if (kind, history) == ("setup", "closed") else 0.0)
+
+    # the clock edge that captures the previous edge's value: the first for setup, the measured one for hold
+    rising = [start for start, stop in ramp_spans(clock) if level_at(clock, stop) == VDD]
+    assert len([start for start in rising if start > end]) == (2 if kind == "setup" else 1)
+    capture = timing["first"] if kind == "setup" else timing["measured"]
+    capture_start = max(start for start in rising if start < capture)
+    falls = [stop for start, stop in ramp_spans(clock) if level_at(clock, stop) == 0.0 and stop < capture_start]
+    opening = max(falls, default=0.0)
+    assert capture_start - max(end, opening) >= 1e-9
+
+
+@pytest.mark.parametrize("history, written", [("open", -3.0), ("closed", -6.5)])
+def test_a_hold_change_back_over_the_capturing_edge_is_refused(history, written):
     with pytest.raises(CheckError, match="starts before"):
-        constraints.stimulus(Point("hold", "rise", 0.01, 1.5), Header(), VDD, -3.0)
+        constraints.stimulus(Point("hold", "rise", 0.01, 1.5), Header(), VDD, written, history)
 
 
-def test_pwl_corners_lie_on_the_binary_time_grid():
-    timing = constraints.stimulus(Point("hold", "fall", 1.5, 0.01), Header(), VDD, 0.1272148)
+def test_a_history_without_a_stimulus_is_refused():
+    with pytest.raises(CheckError, match="no data history"):
+        constraints.stimulus(Point("hold", "rise", 0.01, 1.5), Header(), VDD, 0.1, "stretched")
+
+
+@pytest.mark.parametrize("history", HISTORIES)
+def test_pwl_corners_lie_on_the_binary_time_grid(history):
+    timing = constraints.stimulus(Point("hold", "fall", 1.5, 0.01), Header(), VDD, 0.1272148, history)
     for text in [timing["clock"]] + [run["data"] for run in timing["runs"]]:
         for time, _ in corners(text):
             assert (time / constraints.TIME_GRID).is_integer()
 
 
-def test_the_deck_holds_three_runs_with_their_measurements():
+def test_the_deck_holds_three_runs_of_each_history_with_their_measurements():
     corner = config.corner(CORNER)
     kit = kits.kit("sky130hd")
     point = Point("setup", "fall", 0.5, 0.5)
     text = constraints.render(point, 0.2243, corner, Header(), kit, NETLIST)
     assert f'.lib "{kit.models}" tt' in text
-    assert text.count("alter @vd[pwl]") == 3 and text.count("\ntran ") == 3
-    assert text.count("meas tran") == 12
+    assert text.count("alter @vclk[pwl]") == 2
+    assert text.count("alter @vd[pwl]") == 6 and text.count("\ntran ") == 6
+    assert text.count("meas tran") == 24
+    control = text.split(".control")[1]
+    for history in HISTORIES:
+        timing = constraints.stimulus(point, Header(), VDD, 0.2243, history)
+        block = control.split(f"alter @vclk[pwl] = [ {timing['clock']} ]")[1].split("alter @vclk")[0]
+        for run in timing["runs"]:
+            assert f"alter @vd[pwl] = [ {run['data']} ]" in block
+            assert f"meas tran {run['name']}_delay trig v(clk) val=0.9 td={timing['trigger_after']:.9e} " in block
+            assert f"meas tran {run['name']}_end find v(q) at={timing['end']:.9e}" in block
     assert "xdut clk d vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__dfxtp_2" in text
     assert "targ v(q) val=0.9 td=" in text and "fall=last" in text
     assert constraints.MARKER in text
@@ -219,13 +283,14 @@ def test_parse_reads_every_figure():
 
 def test_parse_gives_none_for_a_failed_delay():
     values = measured(True)
-    found = constraints.parse(0, printed(values, failed=("outside_delay",)),
-                              "Error: measure  outside_delay  trig(TARG) : out of interval\n")
-    assert found["outside_delay"] is None
-    assert found["inside_delay"] == pytest.approx(values["inside_delay"])
+    found = constraints.parse(0, printed(values, failed=("open_outside_delay",)),
+                              "Error: measure  open_outside_delay  trig(TARG) : out of interval\n")
+    assert found["open_outside_delay"] is None
+    assert found["open_inside_delay"] == pytest.approx(values["open_inside_delay"])
 
 
-@pytest.mark.parametrize("name", ["reference_delay", "inside_before", "outside_middle", "inside_end"])
+@pytest.mark.parametrize("name", ["closed_reference_delay", "open_inside_before", "closed_outside_middle",
+                                  "open_inside_end"])
 def test_parse_refuses_a_missing_measurement(name):
     values = measured(False)
     del values[name]
@@ -233,16 +298,29 @@ def test_parse_refuses_a_missing_measurement(name):
         constraints.parse(0, printed(values), "")
 
 
+@pytest.mark.parametrize("history", HISTORIES)
+def test_a_missing_history_fails(history):
+    values = {name: value for name, value in measured(True).items() if not name.startswith(history)}
+    with pytest.raises(CheckError, match=f"no measurement {history}_reference_delay"):
+        constraints.parse(0, printed(values), "")
+    with pytest.raises(CheckError, match=f"no measurement {history}_reference_delay"):
+        constraints.judge(values, True, VDD)
+    verdict = constraints.judge(measured(True), True, VDD)
+    del verdict.histories[history]
+    assert not verdict.passes
+
+
 def test_parse_refuses_a_failed_level():
-    with pytest.raises(CheckError, match="inside_end failed"):
-        constraints.parse(0, printed(measured(False), failed=("inside_end",)), "")
+    with pytest.raises(CheckError, match="closed_inside_end failed"):
+        constraints.parse(0, printed(measured(False), failed=("closed_inside_end",)), "")
 
 
-@pytest.mark.parametrize("line", ["inside_end          =  1.7x", "inside_end          =", "inside_end 1.700000e+00",
-                                  "inside_delay        =  3.1e-10 targ= 7.7e-09", "inside_end          =  nan"])
+@pytest.mark.parametrize("line", ["open_inside_end     =  1.7x", "open_inside_end     =",
+                                  "open_inside_end 1.700000e+00", "open_inside_delay   =  3.1e-10 targ= 7.7e-09",
+                                  "open_inside_end     =  nan"])
 def test_parse_refuses_an_unparsed_line(line):
     name = line.split()[0]
-    lines = [line if text.startswith(name) else text for text in printed(measured(True)).splitlines()]
+    lines = [line if text.split(" ")[0] == name else text for text in printed(measured(True)).splitlines()]
     assert line in lines
     with pytest.raises(CheckError):
         constraints.parse(0, "\n".join(lines) + "\n", "")
@@ -251,7 +329,7 @@ def test_parse_refuses_an_unparsed_line(line):
 def test_parse_refuses_a_figure_printed_twice():
     text = printed(measured(True))
     with pytest.raises(CheckError, match="twice"):
-        constraints.parse(0, text + "inside_end          =  1.800000e+00\n", "")
+        constraints.parse(0, text + "closed_inside_end   =  1.800000e+00\n", "")
 
 
 @pytest.mark.parametrize("returncode", [0, 1, -11])
@@ -277,56 +355,117 @@ def test_parse_refuses_a_transient_that_stopped():
                                                      (1.0999, 1.0999, False), (1.1001, 1.1001, False)])
 def test_judge_at_the_pushout_limit(q_rises, inside, outside, passes):
     verdict = constraints.judge(measured(q_rises, inside, outside), q_rises, VDD)
-    assert verdict.reference == pytest.approx(REFERENCE)
-    assert verdict.limit == pytest.approx(1.1 * REFERENCE)
-    assert verdict.inside.passes == (inside < 1.1)
-    assert verdict.outside.passes == (outside < 1.1)
+    assert set(verdict.histories) == set(HISTORIES)
+    for run in verdict.histories.values():
+        assert run.reference == pytest.approx(REFERENCE)
+        assert run.limit == pytest.approx(1.1 * REFERENCE)
+        assert run.inside.passes == (inside < 1.1)
+        assert run.outside.passes == (outside < 1.1)
     assert verdict.passes == passes
 
 
-@pytest.mark.parametrize("q_rises", [True, False], ids=["q rises", "q falls"])
-@pytest.mark.parametrize("moment", ["middle", "end"])
-@pytest.mark.parametrize("share, captured", [(0.099, True), (0.101, False)])
-def test_judge_settles_within_a_tenth_of_vdd(q_rises, moment, share, captured):
-    level = VDD * (1 - share) if q_rises else VDD * share
-    values = measured(q_rises, 1.0, 1.0, **{f"outside_{moment}": level, f"inside_{moment}": level})
-    if not captured:
-        values["outside_delay"] = None
-    verdict = constraints.judge(values, q_rises, VDD)
-    assert verdict.inside.captured == captured and verdict.outside.captured == captured
-    assert verdict.inside.passes == captured
-    assert verdict.outside.passes == captured
+@pytest.mark.parametrize("worse, benign", [("closed", "open"), ("open", "closed")])
+@pytest.mark.parametrize("inside, outside, passes", [
+    # the written value holds the worse history: its outside run fails and the benign one's passes
+    ((1.05, 1.05), (1.1001, 1.0999), True),
+    # just past the limit inside under one history
+    ((1.1001, 1.0999), (1.2, 1.2), False),
+    ((1.0999, 1.1001), (1.2, 1.2), False),
+    # just within the limit outside under both
+    ((1.05, 1.05), (1.0999, 1.0999), False),
+    # outside fails under the benign history alone: the table holds a value beyond the benign one's
+    ((1.05, 1.05), (1.0999, 1.1001), True),
+])
+def test_judge_on_unequal_histories(worse, benign, inside, outside, passes):
+    shares = {worse: (inside[0], outside[0]), benign: (inside[1], outside[1])}
+    verdict = constraints.judge(measured(True, shares=shares), True, VDD)
+    for history, (inside_share, outside_share) in shares.items():
+        assert verdict.histories[history].inside.passes == (inside_share < 1.1)
+        assert verdict.histories[history].outside.passes == (outside_share < 1.1)
+    assert verdict.outside_failures == [history for history in HISTORIES if shares[history][1] > 1.1]
+    assert verdict.passes == passes
+
+
+@pytest.mark.parametrize("history", HISTORIES)
+def test_judge_gives_each_history_its_own_reference_and_limit(history):
+    changes = {f"{history}_reference_delay": 1.2 * REFERENCE}
+    # 1.25 of the common reference is within 1.1 of 1.2 of it
+    verdict = constraints.judge(measured(False, 1.25, 1.35, **changes), False, VDD)
+    assert verdict.histories[history].limit == pytest.approx(1.1 * 1.2 * REFERENCE)
+    assert verdict.histories[history].inside.passes and not verdict.histories[history].outside.passes
+    other = next(name for name in HISTORIES if name != history)
+    assert verdict.histories[other].limit == pytest.approx(1.1 * REFERENCE)
+    assert not verdict.histories[other].inside.passes
     assert not verdict.passes
 
 
+@pytest.mark.parametrize("history", HISTORIES)
 @pytest.mark.parametrize("q_rises", [True, False], ids=["q rises", "q falls"])
-def test_judge_fails_an_outside_run_whose_q_keeps_the_wrong_value(q_rises):
-    wrong = 0.0 if q_rises else VDD
-    values = measured(q_rises, outside_delay=None, outside_middle=wrong, outside_end=wrong)
+@pytest.mark.parametrize("moment", ["middle", "end"])
+@pytest.mark.parametrize("share, captured", [(0.099, True), (0.101, False)])
+def test_judge_settles_within_a_tenth_of_vdd(q_rises, moment, share, captured, history):
+    level = VDD * (1 - share) if q_rises else VDD * share
+    changes = {f"{history}_outside_{moment}": level, f"{history}_inside_{moment}": level}
+    values = measured(q_rises, 1.0, 1.0, **changes)
+    if not captured:
+        values[f"{history}_outside_delay"] = None
     verdict = constraints.judge(values, q_rises, VDD)
-    assert verdict.inside.passes and not verdict.outside.captured and not verdict.outside.passes
+    run = verdict.histories[history]
+    assert run.inside.captured == captured and run.outside.captured == captured
+    assert run.inside.passes == captured
+    assert run.outside.passes == captured
+    assert not verdict.passes
+
+
+@pytest.mark.parametrize("history", HISTORIES)
+@pytest.mark.parametrize("q_rises", [True, False], ids=["q rises", "q falls"])
+def test_judge_fails_an_outside_run_whose_q_keeps_the_wrong_value(q_rises, history):
+    wrong = 0.0 if q_rises else VDD
+    changes = {f"{history}_outside_delay": None, f"{history}_outside_middle": wrong, f"{history}_outside_end": wrong}
+    values = measured(q_rises, 1.05, 1.05, **changes)
+    verdict = constraints.judge(values, q_rises, VDD)
+    run = verdict.histories[history]
+    assert run.inside.passes and not run.outside.captured and not run.outside.passes
+    assert verdict.outside_failures == [history]
     assert verdict.passes
 
 
+@pytest.mark.parametrize("history", HISTORIES)
 @pytest.mark.parametrize("run", constraints.RUNS)
-def test_judge_refuses_q_away_from_its_old_value_before_the_clock(run):
-    with pytest.raises(CheckError, match="old value"):
-        constraints.judge(measured(True, **{f"{run}_before": 0.2}), True, VDD)
+def test_judge_refuses_q_away_from_its_old_value_before_the_clock(run, history):
+    with pytest.raises(CheckError, match=f"{history} {run} run: .*old value"):
+        constraints.judge(measured(True, **{f"{history}_{run}_before": 0.2}), True, VDD)
 
 
-def test_judge_refuses_a_reference_that_does_not_capture():
-    with pytest.raises(CheckError, match="reference"):
-        constraints.judge(measured(False, reference_end=VDD, reference_delay=None), False, VDD)
+@pytest.mark.parametrize("history", HISTORIES)
+def test_judge_refuses_a_reference_that_does_not_capture(history):
+    with pytest.raises(CheckError, match=f"{history} reference"):
+        changes = {f"{history}_reference_end": VDD, f"{history}_reference_delay": None}
+        constraints.judge(measured(False, **changes), False, VDD)
 
 
-def test_judge_refuses_a_reference_without_clock_to_q():
-    with pytest.raises(CheckError, match="reference"):
-        constraints.judge(measured(True, reference_delay=None), True, VDD)
+@pytest.mark.parametrize("history", HISTORIES)
+def test_judge_refuses_a_reference_without_clock_to_q(history):
+    with pytest.raises(CheckError, match=f"{history} reference"):
+        constraints.judge(measured(True, **{f"{history}_reference_delay": None}), True, VDD)
 
 
-def test_judge_refuses_a_settled_run_without_clock_to_q():
-    with pytest.raises(CheckError, match="inside"):
-        constraints.judge(measured(True, inside_delay=None), True, VDD)
+@pytest.mark.parametrize("history", HISTORIES)
+def test_judge_refuses_a_settled_run_without_clock_to_q(history):
+    with pytest.raises(CheckError, match=f"{history} inside"):
+        constraints.judge(measured(True, **{f"{history}_inside_delay": None}), True, VDD)
+
+
+def test_the_line_names_the_history_whose_outside_run_failed():
+    point = Point("hold", "fall", 1.4, 1.4)
+    shares = {"closed": (1.05, 1.2), "open": (1.05, 1.05)}
+    text = constraints.line(point, "off-grid", -0.344, constraints.judge(measured(True, shares=shares), True, VDD))
+    assert "closed inside pass (315.00 ps) outside fail (360.00 ps) clock-to-Q reference 300.00 ps limit 330.00 ps" in " ".join(text.split())
+    assert "open inside pass (315.00 ps) outside pass (315.00 ps) clock-to-Q reference 300.00 ps" in " ".join(text.split())
+    assert text.endswith("outside fails under closed  ok")
+    shares["closed"] = (1.05, 1.05)
+    text = constraints.line(point, "off-grid", -0.344, constraints.judge(measured(True, shares=shares), True, VDD))
+    assert text.endswith("outside fails under none  FAIL")
 
 
 def test_check_counts_failed_and_broken_points(monkeypatch, tmp_path):
@@ -334,16 +473,18 @@ def test_check_counts_failed_and_broken_points(monkeypatch, tmp_path):
 
     def run_point(point, written, *arguments):
         if point.name == "hold_fall_clk0.5_d0.5":
-            raise CheckError("no measurement inside_end")
-        outside = 1.05 if point.name == "setup_rise_clk0.07_d0.07" else 1.2
-        return constraints.judge(measured(point.q_rises, 1.05, outside), point.q_rises, VDD)
+            raise CheckError("no measurement open_inside_end")
+        shares = {"closed": (1.05, 1.2), "open": (1.05, 1.05)}
+        if point.name == "setup_rise_clk0.07_d0.07":
+            shares["closed"] = (1.05, 1.05)
+        return constraints.judge(measured(point.q_rises, shares=shares), point.q_rises, VDD)
 
     monkeypatch.setattr(constraints, "run_point", run_point)
     lines = []
     failures = constraints.check(corner, "sky130hd", SAMPLE, NETLIST, tmp_path, report=lines.append)
     assert failures == 2
     assert len(lines) == 37
-    assert "ERROR no measurement inside_end" in next(line for line in lines if line.startswith("hold_fall  CLK 0.5  D 0.5"))
+    assert "ERROR no measurement open_inside_end" in next(line for line in lines if line.startswith("hold_fall  CLK 0.5  D 0.5"))
     assert lines[-1] == "34 of 36 points pass, bound 2 ps"
     with pytest.raises(CheckError, match="at most 3"):
         constraints.check(corner, "sky130hd", SAMPLE, NETLIST, tmp_path, processes=4)
@@ -356,19 +497,26 @@ def test_the_command_exits_non_zero_on_a_failing_point(monkeypatch, tmp_path):
     assert cli.main(["--build", str(tmp_path), "check-constraints", "--corner", CORNER]) == 0
 
 
-@pytest.mark.simulation
-def test_one_grid_point_by_a_real_batch_run(tmp_path):
+def real_run(point, written, folder, grid="off-grid"):
     corner = config.corner(CORNER)
     kit = kits.kit("sky130hd")
     header = kits.read_header(kit, CORNER)
+    verdict = constraints.run_point(point, written, corner, header, kit, NETLIST, folder)
+    print(constraints.line(point, grid, written, verdict))
+    assert (Path(folder) / ".spiceinit").read_text() == "set num_threads=1\n"
+    return verdict
+
+
+@pytest.mark.simulation
+def test_one_grid_point_by_a_real_batch_run(tmp_path):
     point = Point("setup", "rise", 0.01, 0.01)
     written = constraints.written_value(constraints.written_tables(SAMPLE)[("setup", "rise")], point)
-    verdict = constraints.run_point(point, written, corner, header, kit, NETLIST, tmp_path / point.name)
-    print(constraints.line(point, "grid", written, verdict))
-    assert (tmp_path / point.name / ".spiceinit").read_text() == "set num_threads=1\n"
-    assert 0.2e-9 < verdict.reference < 0.4e-9
-    assert verdict.inside.passes
-    assert not verdict.outside.passes
+    verdict = real_run(point, written, tmp_path / point.name, "grid")
+    for run in verdict.histories.values():
+        assert 0.2e-9 < run.reference < 0.4e-9
+        assert run.inside.passes
+    assert verdict.outside_failures
+    assert verdict.passes
 
 
 def test_the_command_fails_without_a_liberty(tmp_path):

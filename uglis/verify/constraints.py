@@ -20,6 +20,9 @@ PROCESSES = 3
 OPTIONS = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"
 MAXIMUM_STEP = 2e-12
 MARKER = "direct_constraint_runs_complete"
+# where the data's previous edge comes: in the master's closed phase (clock high) or its open phase (clock low)
+# before the clock edge that captures its value, the first clock edge for setup and the measured one for hold
+HISTORIES = ("closed", "open")
 RUNS = ("reference", "inside", "outside")
 FIGURES = ("delay", "before", "middle", "end")
 TABLES = (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"))
@@ -80,15 +83,26 @@ class RunResult:
 
 
 @dataclass
-class Verdict:
+class HistoryVerdict:
     reference: float
     limit: float
     inside: RunResult
     outside: RunResult
 
+
+@dataclass
+class Verdict:
+    histories: dict
+
+    @property
+    def outside_failures(self):
+        return [history for history, verdict in self.histories.items() if not verdict.outside.passes]
+
     @property
     def passes(self):
-        return self.inside.passes and not self.outside.passes
+        # the table holds the worse history, unknown off the grid, so the outside run fails under one at least
+        inside = all(verdict.inside.passes for verdict in self.histories.values())
+        return set(self.histories) == set(HISTORIES) and inside and bool(self.outside_failures)
 
 
 def points():
@@ -136,16 +150,20 @@ def full_ramp(header, transition, edge):
 
 
 def ramps(header, vdd, high, edges, earliest=0.0):
-    """PWL corners of full-swing ramps from a start level, each placed by its input threshold crossing."""
+    """PWL corners of full-swing ramps from a start level, each placed by its input threshold crossing.
+
+    Each ramp starts after the one before it, and the last one after `earliest`.
+    """
     level = vdd if high else 0.0
     corners = [(0.0, level)]
-    for moment, transition in edges:
+    for number, (moment, transition) in enumerate(edges):
         rising = level == 0.0
         full = full_ramp(header, transition, "rise" if rising else "fall")
         share = header.numbers[f"input_threshold_pct_{'rise' if rising else 'fall'}"] / 100
         start = moment - (share if rising else 1 - share) * full
-        if start <= max(corners[-1][0], earliest):
-            raise CheckError(f"a ramp at {moment:.4e} s starts before {max(corners[-1][0], earliest):.4e} s")
+        bound = max(corners[-1][0], earliest if number == len(edges) - 1 else 0.0)
+        if start <= bound:
+            raise CheckError(f"a ramp at {moment:.4e} s starts before {bound:.4e} s")
         level = vdd if rising else 0.0
         corners += [(start, corners[-1][1]), (start + full, level)]
     return corners
@@ -160,8 +178,10 @@ def pwl_text(corners, hold_until):
     return " ".join(f"{on_time_grid(time)} {value:.6g}" for time, value in corners)
 
 
-def stimulus(point, header, vdd, written):
-    """Clock, data of the three runs and the measurement moments, all in seconds."""
+def stimulus(point, header, vdd, written, history):
+    """Clock, data of the three runs and the measurement moments of one history, all in seconds."""
+    if history not in HISTORIES:
+        raise CheckError(f"no data history {history}")
     clock_rise = full_ramp(header, point.clock_slew, "rise")
     clock_fall = full_ramp(header, point.clock_slew, "fall")
     data_full = max(full_ramp(header, point.data_slew, edge) for edge in ("rise", "fall"))
@@ -169,22 +189,42 @@ def stimulus(point, header, vdd, written):
     large = LARGE_BASE + 2 * (max(clock_rise, clock_fall) + data_full)
     offsets = {"reference": large, "inside": written * 1e-9 + MARGIN, "outside": written * 1e-9 - MARGIN}
 
-    # first edge writes the old value, the second is measured
-    first = START + clock_rise
-    fall = first + clock_rise + CLOCK_HIGH
-    free = fall + clock_fall + QUIET
-    data = {}
+    # the data starts at the new level, and its previous edge brings the old one
+    clock_high = history == "closed" and point.kind == "setup"
+    clock_edges = []
     if point.kind == "setup":
+        # the first clock edge stores the old value, the second is measured
+        previous = START + data_full
+        if history == "closed":
+            opening = previous + data_full + CLOCK_HIGH + clock_fall
+            clock_edges.append(opening)
+            first = opening + clock_fall + HOLD_LEAD + clock_rise
+        else:
+            first = previous + data_full + HOLD_LEAD + clock_rise
+        fall = first + clock_rise + CLOCK_HIGH
+        free = fall + clock_fall + QUIET
         measured = free + data_full + large
-        for run, offset in offsets.items():
-            data[run] = ramps(header, vdd, point.edge == "fall", [(measured - offset, point.data_slew)], free)
+        moments = {run: measured - offset for run, offset in offsets.items()}
     else:
-        capture = free + data_full
-        measured = capture + HOLD_LEAD + clock_rise + data_full
-        for run, offset in offsets.items():
-            edges = [(capture, point.data_slew), (measured + offset, point.data_slew)]
-            data[run] = ramps(header, vdd, point.edge == "rise", edges, free)
-    clock = ramps(header, vdd, False, [(first, point.clock_slew), (fall, point.clock_slew), (measured, point.clock_slew)])
+        # the first clock edge stores the new value, the measured one captures the old
+        first = START + clock_rise
+        if history == "closed":
+            previous = first + clock_rise + QUIET + data_full
+            fall = max(first + clock_rise + CLOCK_HIGH, previous + data_full + CLOCK_HIGH + clock_fall)
+            free = fall + clock_fall + QUIET
+        else:
+            fall = first + clock_rise + CLOCK_HIGH
+            free = fall + clock_fall + QUIET
+            previous = free + data_full
+        # the open phase before the measured edge is the same under both histories
+        measured = free + 2 * data_full + HOLD_LEAD + clock_rise
+        moments = {run: measured + offset for run, offset in offsets.items()}
+    clock_edges += [first, fall, measured]
+    clock = ramps(header, vdd, clock_high, [(moment, point.clock_slew) for moment in clock_edges])
+    data = {
+        run: ramps(header, vdd, point.edge == "rise", [(previous, point.data_slew), (moment, point.data_slew)], free)
+        for run, moment in moments.items()
+    }
 
     last = max([clock[-1][0]] + [corners[-1][0] for corners in data.values()])
     middle = last + SETTLE
@@ -192,9 +232,12 @@ def stimulus(point, header, vdd, written):
     stop = end + TAIL
     q_edge = "rise" if point.q_rises else "fall"
     return {
+        "history": history,
         "clock": pwl_text(clock, 2 * stop),
-        "runs": [{"name": run, "data": pwl_text(data[run], 2 * stop)} for run in RUNS],
+        "runs": [{"name": f"{history}_{run}", "data": pwl_text(data[run], 2 * stop)} for run in RUNS],
         "offsets": offsets,
+        "previous": previous,
+        "first": first,
         "measured": measured,
         "clock_level": clock_share * vdd,
         "q_level": header.numbers[f"output_threshold_pct_{q_edge}"] / 100 * vdd,
@@ -228,12 +271,16 @@ def subcircuit_ports(netlist, cell):
 
 
 def render(point, written, corner, header, kit, netlist, cell=CELL):
-    timing = stimulus(point, header, corner.vdd, written)
     connections = " ".join(SUPPLY_NETS.get(port, SIGNAL_NETS.get(port, port.lower()))
                            for port in subcircuit_ports(netlist, cell))
     held = [(pin.lower(), f"{level * corner.vdd:g}") for pin, level in sorted(held_inputs(cell).items())]
+    histories = []
+    for history in HISTORIES:
+        timing = stimulus(point, header, corner.vdd, written, history)
+        numbers = {key: f"{timing[key]:.9e}" for key in ("trigger_after", "target_after", "before", "middle", "end")}
+        histories.append(dict(numbers, name=history, clock=timing["clock"], runs=timing["runs"],
+                              stop=on_time_grid(timing["stop"])))
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined)
-    numbers = {key: f"{timing[key]:.9e}" for key in ("trigger_after", "target_after", "before", "middle", "end")}
     return environment.get_template("direct_constraint.sp.j2").render(
         cell=cell,
         corner=corner.name,
@@ -247,23 +294,21 @@ def render(point, written, corner, header, kit, netlist, cell=CELL):
         temperature=f"{corner.temp:g}",
         options=OPTIONS,
         vdd=f"{corner.vdd:g}",
-        clock=timing["clock"],
-        runs=timing["runs"],
+        histories=histories,
         connections=connections,
         held=held,
         load=f"{LOAD:.6e}",
-        stop=on_time_grid(timing["stop"]),
         step=f"{MAXIMUM_STEP:.6e}",
         maximum_step=f"{MAXIMUM_STEP:.6e}",
         clock_level=f"{timing['clock_level']:.6g}",
         q_level=f"{timing['q_level']:.6g}",
         q_edge=timing["q_edge"],
         marker=MARKER,
-        **numbers,
     )
 
 
-NAMES = "|".join(f"{run}_{figure}" for run in RUNS for figure in FIGURES)
+MEASUREMENTS = [f"{history}_{run}_{figure}" for history in HISTORIES for run in RUNS for figure in FIGURES]
+NAMES = "|".join(MEASUREMENTS)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*({NAMES})\s*=\s*({NUMBER})(?:\s+targ=\s*{NUMBER}\s+trig=\s*{NUMBER})?\s*$")
 NAMED_LINE = re.compile(rf"^\s*({NAMES})\b")
@@ -298,7 +343,7 @@ def parse(returncode, output, errors):
         if name in found:
             raise CheckError(f"measurement {name} is printed twice")
         found[name] = value
-    missing = [f"{run}_{figure}" for run in RUNS for figure in FIGURES if f"{run}_{figure}" not in found]
+    missing = [name for name in MEASUREMENTS if name not in found]
     if missing:
         raise CheckError(f"no measurement {', '.join(missing)}")
     for name, value in found.items():
@@ -312,28 +357,36 @@ def near(value, level, vdd):
 
 
 def judge(measured, q_rises, vdd):
-    """Reference, inside and outside runs against the pushout criterion of the project."""
+    """Reference, inside and outside runs of every history against the pushout criterion of the project."""
+    missing = [name for name in MEASUREMENTS if name not in measured]
+    if missing:
+        raise CheckError(f"no measurement {', '.join(missing)}")
     old, new = (0.0, vdd) if q_rises else (vdd, 0.0)
-    results = {}
-    for run in RUNS:
-        if not near(measured[f"{run}_before"], old, vdd):
-            raise CheckError(f"{run} run: Q is {measured[f'{run}_before']:.4g} V before the clock, not at its old value")
-        captured = near(measured[f"{run}_middle"], new, vdd) and near(measured[f"{run}_end"], new, vdd)
-        delay = measured[f"{run}_delay"]
-        if captured and delay is None:
-            raise CheckError(f"{run} run: Q settles but clock-to-Q was not measured")
-        results[run] = (captured, delay)
-    captured, reference = results["reference"]
-    if not captured:
-        raise CheckError("reference run: Q does not settle to the captured value at the large offset")
-    if reference <= 0:
-        raise CheckError(f"reference run: clock-to-Q {reference:.4e} s is not positive")
-    limit = PUSHOUT * reference
-    runs = {}
-    for run in ("inside", "outside"):
-        captured, delay = results[run]
-        runs[run] = RunResult(captured, delay if captured else None, captured and delay <= limit)
-    return Verdict(reference, limit, runs["inside"], runs["outside"])
+    histories = {}
+    for history in HISTORIES:
+        results = {}
+        for run in RUNS:
+            name = f"{history}_{run}"
+            if not near(measured[f"{name}_before"], old, vdd):
+                raise CheckError(f"{history} {run} run: Q is {measured[f'{name}_before']:.4g} V before the clock, "
+                                 f"not at its old value")
+            captured = near(measured[f"{name}_middle"], new, vdd) and near(measured[f"{name}_end"], new, vdd)
+            delay = measured[f"{name}_delay"]
+            if captured and delay is None:
+                raise CheckError(f"{history} {run} run: Q settles but clock-to-Q was not measured")
+            results[run] = (captured, delay)
+        captured, reference = results["reference"]
+        if not captured:
+            raise CheckError(f"{history} reference run: Q does not settle to the captured value at the large offset")
+        if reference <= 0:
+            raise CheckError(f"{history} reference run: clock-to-Q {reference:.4e} s is not positive")
+        limit = PUSHOUT * reference
+        runs = {}
+        for run in ("inside", "outside"):
+            captured, delay = results[run]
+            runs[run] = RunResult(captured, delay if captured else None, captured and delay <= limit)
+        histories[history] = HistoryVerdict(reference, limit, runs["inside"], runs["outside"])
+    return Verdict(histories)
 
 
 def run_point(point, written, corner, header, kit, netlist, folder, cell=CELL):
@@ -357,11 +410,13 @@ def line(point, grid, written, verdict=None, error=None):
     head = f"{point.table:<10} CLK {point.clock_slew:<4g} D {point.data_slew:<4g} {grid:<8} written {written * 1e3:8.2f} ps"
     if error is not None:
         return f"{head}  ERROR {error}"
-    return (
-        f"{head}  inside {describe(verdict.inside):<20} outside {describe(verdict.outside):<20} "
-        f"clock-to-Q reference {verdict.reference * 1e12:.2f} ps limit {verdict.limit * 1e12:.2f} ps  "
-        f"{'ok' if verdict.passes else 'FAIL'}"
-    )
+    parts = [
+        f"{history} inside {describe(run.inside):<20} outside {describe(run.outside):<20} "
+        f"clock-to-Q reference {run.reference * 1e12:.2f} ps limit {run.limit * 1e12:.2f} ps"
+        for history, run in verdict.histories.items()
+    ]
+    failed = ", ".join(verdict.outside_failures) or "none"
+    return f"{head}  {'  '.join(parts)}  outside fails under {failed}  {'ok' if verdict.passes else 'FAIL'}"
 
 
 def check(corner, kit_name, liberty, netlist, folder, cell=CELL, processes=PROCESSES, report=print):
