@@ -18,6 +18,10 @@ SAMPLE = ROOT / "tests" / "cases" / "direct" / f"uglis_{CORNER}.lib"
 NETLIST = TESTS / "fixtures" / "extracted" / f"{CELL}.spice"
 VDD = 1.8
 REFERENCE = 300e-12
+# the worse-of figure of uglis.measure.flop.worse_of_histories at this point, measured by a short script through
+# Engine and Session on the extracted fixture (closed -343.95 ps, open -346.31 ps when searched in full)
+HOLD_FALL_POINT = Point("hold", "fall", 1.4, 1.4)
+HOLD_FALL_WORSE = -0.34395
 
 
 class Header:
@@ -517,6 +521,42 @@ def test_one_grid_point_by_a_real_batch_run(tmp_path):
         assert run.inside.passes
     assert verdict.outside_failures
     assert verdict.passes
+
+
+@pytest.fixture(scope="module")
+def hold_fall_runs(tmp_path_factory):
+    """hold_rising fall_constraint at CLK 1.4 and D 1.4 ns at the worse-of value and 3 ps below it."""
+    folder = tmp_path_factory.mktemp("hold_fall")
+    return {
+        name: real_run(HOLD_FALL_POINT, written, folder / name)
+        for name, written in (("worse", HOLD_FALL_WORSE), ("lowered", HOLD_FALL_WORSE - 0.003))
+    }
+
+
+@pytest.mark.simulation
+def test_a_value_three_picoseconds_low_fails_inside_under_closed(hold_fall_runs):
+    verdict = hold_fall_runs["lowered"]
+    assert not verdict.histories["closed"].inside.passes
+    assert not verdict.passes
+
+
+@pytest.mark.simulation
+def test_a_value_three_picoseconds_low_passes_inside_under_open(hold_fall_runs):
+    assert hold_fall_runs["lowered"].histories["open"].inside.passes
+
+
+@pytest.mark.simulation
+def test_the_worse_of_value_passes_and_fails_outside_under_closed(hold_fall_runs):
+    verdict = hold_fall_runs["worse"]
+    assert verdict.histories["closed"].inside.passes and verdict.histories["open"].inside.passes
+    assert not verdict.histories["closed"].outside.passes
+    assert verdict.passes
+
+
+@pytest.mark.simulation
+def test_the_worse_of_value_passes_outside_under_open(hold_fall_runs):
+    run = hold_fall_runs["worse"].histories["open"]
+    assert run.outside.captured and run.outside.passes
 
 
 def test_the_command_fails_without_a_liberty(tmp_path):
