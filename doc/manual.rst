@@ -250,7 +250,7 @@ Verification
 
 Four planted faults are built, in five [[fault]] entries of signoff/uglis.toml, and signoff/release.toml holds the same entries against the release build. tests/faults/swapped_constraint.patch makes the writer swap rise_constraint and fall_constraint of the D setup arc, and signoff rebuilds the Liberty on a copy with ``python3 -m uglis.cli liberty``. Its arcs check must fail, and so must the direct-run constraint check below. tests/faults/sqrt_width.patch scales the threshold offset by sqrt(W) instead of 1/sqrt(W), and the hand calculation of tests/test_sensitivity.py must fail on it. tests/faults/swapped_sigma.patch makes the writer swap sigma_type early and late on every ocv_sigma group, and the writer's test on a skewed case, whose late sigma is more than 1.4 times its early sigma, must fail on it. tests/faults/sigma_units.patch writes every sigma in ps in a library whose time unit is ns, and the sigma check below must fail on it. The sigma check itself cannot see the swap: at its points written early and late differ by at most 1.37 ps, under its 2 ps bound, so the swap is caught where the architecture places it, by the writer test. In the signoff run of .ci/run on commit c418fff (run P of Results of the CI build) all five entries are caught. The Cinv length fault of the plan waits for its budget.
 
-``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source. Its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. Each point is one plain deck from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is, with the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. ``meas`` prints clock-to-Q and Q at three moments, and the Python side only judges them by the pushout criterion. A point passes when the inside run captures within 1.10 times the reference clock-to-Q and the outside run does not. The check imports nothing from uglis/measure. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, and setup rise, setup fall and hold fall failed at (0.07, 0.07) ns, where the grid report held midpoint misses of 2.4 to 2.8 ps, which led to the split grids. CI checks dfxtp_2, and the release build dfxtp_2 and dfrtp_1. On the CI build of commit 489468b, whose midpoints were checked by the two runs at the ends of the bound, all 36 points of dfxtp_2 pass. The check gates CI.
+``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source. Its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. Each point is one plain deck from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. The deck holds six transient runs, three under each of two data histories, and its control block alters both the clock and the data source between them. The histories differ in where the data's previous edge comes, the edge whose value the clock edge before the measured data edge captures: the first clock edge for setup and the measured clock edge for hold. Under the "closed" history the previous edge comes while the clock is high and the master is closed. For hold it comes in the high phase of the first clock edge, which is stretched so that the clock falls at least 1 ns after the data ramp has ended. For setup the clock is high from the start and the previous edge comes while it is high; the clock then falls, and after an open phase of at least 1 ns it rises as the first clock edge. Under the "open" history the previous edge comes while the clock is low: for hold after the first clock edge has fallen, and for setup early in the low phase from the start. Under "open" the previous edge ends at least 1 ns before the clock edge that captures its value begins to rise. Under each history the data edge comes at a large offset, 2 ps inside the written value and 2 ps outside it, and each history has its own reference clock-to-Q and its own limit of 1.10 times that reference. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side only judges them by the pushout criterion. A point passes when the inside run captures within its limit under both histories and the outside run does not under one history at least. The characterisation writes the worse of the two histories, so the outside run must fail under that one, but between grid lines the check cannot tell which history the table holds, and it asks for one. The report line gives the inside and outside result and the reference of each history and names the histories under which the outside run failed. The check imports nothing from uglis/measure and builds its own stimulus. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, and setup rise, setup fall and hold fall failed at (0.07, 0.07) ns, where the grid report held midpoint misses of 2.4 to 2.8 ps, which led to the split grids. CI checks dfxtp_2, and the release build dfxtp_2 and dfrtp_1. On the CI build of commit 489468b, whose midpoints were checked by the two runs at the ends of the bound, all 36 points of dfxtp_2 passed the earlier check of one history, whose hold stimulus was the present open one and whose setup stimulus had no previous data edge. With both histories, on the copy of the CI sample of commit 4d59576 in tests/cases/direct, which was characterised before the histories, and on the extracted fixture netlist, 34 of 36 points pass. Hold fall fails at (1.5, 1.5) and (1.4, 1.4) ns, because the inside run under "closed" captures in 553.81 ps against a limit of 552.41 ps and in 547.04 ps against 545.87 ps, while it passes under "open". The whole check took 194 s with three processes on a machine that a characterisation was loading, and one point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) 17 s alone against 11 s with one history. At that point the characterisation's worse-of value, -343.95 ps from "closed", passes, and 3 ps below it the inside run fails under "closed", as it should. The outside run fails under "open" too, however, and 3 ps below the value so does the inside run, where the characterisation's figure of "open" (-346.31 ps) says both should pass. The searches of the characterisation run at reltol 1e-3. At the 1e-4 of its timing runs the same searches give -342.83 ps under "closed" and -344.89 ps under "open", and the check's own runs agree with those. The check gates CI.
 
 ``uglis check-sigma --corner tt_025C_1v80`` (``make check-sigma``, the CI stage after the Liberty) reads the written early and late sigma back from the library and compares them with 200 fresh draws (``sigma_check.DRAWS``), seeds 5000 to 5199, at fixed grid points that the fit never saw. These are index positions (1, 1) and (1, 3) of dfxtp_2 and (1, 1), (1, 6) and (2, 3) of inv_1 (``sigma_check.POINTS``). A comparison passes within 2 ps or 10% of the fresh sigma, whichever is larger. The fresh sigma comes from the tables' own estimator, one shape per table pooled over the cell's check points. For each comparison the check prints the share of 1,000 paired bootstrap resamples in which the table side, refitted from resampled table draws with its shape fitted again, and the fresh side, its points pooled the same way, differ from their estimates by more than the bound. A resample with a zero spread at some point has no fit and counts as a miss, and the line says how many there were. The last line is PASS or FAIL. A fresh record of an earlier run with the same seeds, points and NLDM values is reused, because the draws do not depend on the Liberty.
 
