@@ -5,11 +5,12 @@ from uglis.ngspice import SimulationError
 
 STEPS_PER_RUN = 100
 
-# timing runs need a tighter local error bound than the default for fast output slews;
-# searches only compare runs with one another, and run twice as fast at the looser one
+# timing runs need a tighter local error bound than the default for fast output slews; at reltol=1e-3 the searches
+# of dfxtp_2 at tt moved by up to 1.34 ps against 1e-4, past the 0.5 ps that the grid bound leaves, and at 3e-4 by
+# at most 0.42 ps, for 1.56 times the cost of a run
 ACCURACY = {
     "timing": "reltol=1e-4 trtol=1",
-    "search": "reltol=1e-3 trtol=1",
+    "search": "reltol=3e-4 trtol=1",
 }
 
 
