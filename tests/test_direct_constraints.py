@@ -18,10 +18,12 @@ SAMPLE = ROOT / "tests" / "cases" / "direct" / f"uglis_{CORNER}.lib"
 NETLIST = TESTS / "fixtures" / "extracted" / f"{CELL}.spice"
 VDD = 1.8
 REFERENCE = 300e-12
-# the worse-of figure of uglis.measure.flop.worse_of_histories at this point, measured by a short script through
-# Engine and Session on the extracted fixture (closed -343.95 ps, open -346.31 ps when searched in full)
+# at this point uglis.measure.flop.Constraint, run by a short script through Engine and Session on the extracted
+# fixture with the searches at the check's reltol=1e-4, gave -342.83 ps under the closed history and -344.89 ps under
+# the open one; a worse-of table 0.23 ps above the closed figure, well inside the grid's bound, is a correct table
+# whose outside run passes under the open history
 HOLD_FALL_POINT = Point("hold", "fall", 1.4, 1.4)
-HOLD_FALL_WORSE = -0.34395
+HOLD_FALL_WORSE = -0.34260
 
 
 class Header:
