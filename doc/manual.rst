@@ -232,6 +232,28 @@ A search verifies a failing and a passing offset by simulation before it starts,
 
 Transient windows are sized per point from its ramps and load, and the delay window is doubled, at most three times, until Q is quiet before each measured edge.
 
+Data histories
+~~~~~~~~~~~~~~
+
+Setup and hold of a flip-flop depend on what the data did before the measured edge. The previous data edge is the one whose value the clock edge before the measured data edge captures: for hold the measured clock edge itself, and for setup the first clock edge, which stores the old value. uglis/measure/flop.py measures every D setup and hold point under two histories.
+
+.. list-table::
+   :header-rows: 1
+
+   * - History
+     - Hold
+     - Setup
+   * - closed
+     - the previous data edge comes while the first clock pulse is high and the master is closed; the pulse is stretched so the clock falls 0.1 ns after that data ramp ends
+     - the clock is high from the operating point, the previous data edge comes while it is high, and the clock falls 0.1 ns after that ramp ends; the first clock edge rises after an open phase
+   * - open
+     - the previous data edge comes right after the first clock pulse has fallen, while the master is open
+     - the clock is low from the operating point and the previous data edge comes early in that low phase
+
+In both hold histories the low phase before the measured clock edge has the same length, at least the larger of half the settling window and the two ramps plus 0.5 ns. A grid point is searched in full under the closed history, which is the worse in most of the tables. The open history is then run at that figure with its own reference clock-to-Q, and only where it fails there is it searched on from that figure. The table holds the larger requirement, build/char/CELL/CORNER.json records which history gave it and the figure or bound of each, and the pass-fail figure is searched under that history. A midpoint check runs the closed history alone. The history is part of every job's points, so two jobs that differ only in their history have two cache entries.
+
+``uglis histories`` (``make histories``) searches both histories in full at the direct-run check's nine points and a 5 by 5 sample of each of the four D tables of dfxtp_2 and prints the figures, their difference and the worse. Two figures within 0.3 ps, the search's resolution and step noise, count as neither. doc/histories_tt_025C_1v80.txt is its report; the Results section gives the run. The difference comes from the floating node a_561_413 between X11 and X3, the PMOS stack of the master's feedback (path B). When the master flips to 0 as the clock falls, the rising a_27_47 couples charge onto that node while X11 turns off, so under the closed history it floats higher, 2.13 V against 2.06 V before the measured clock edge at hold fall (1.4 ns, 1.4 ns) in a one-off probe at the searches' former reltol=1e-3, not kept in the repository. When the clock rises, X3 shares that charge with the master node a_466_413, which is holding 0 while the falling D pulls on it through path A, so the hold is longer. The effect does not settle with time: a gap of 0.1 ns to 8 ns between the data ramp and the clock fall gave the same clock-to-Q at a fixed offset within 0.23 ps in that probe. The same probe placed the previous data edge of hold rise later in the open phase. With its threshold crossing 0.50 ns before the measured clock's instead of 0.73 ns, hold rise grew by 3.0 ps at (0.07 ns, 0.07 ns) and by 2.0 ps at (0.5 ns, 0.5 ns), because a_466_413, charged to vdd through path A, was still about 0.1 V below its settled level when the clock rose. The tables do not cover a previous edge that late, and signoff/pending keeps that.
+
 Latches, clears and presets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -285,7 +307,17 @@ The fit that fills the other entries is chosen from the measured data. Each sigm
 Grids
 -----
 
-Each table starts from the kit's indices for that cell, arc and corner. A direct run at the midpoint of every interval, on every grid line of the other index and at the centres of the cells beside it, is compared with the bilinear value. Where it misses 5% or 2 ps for delay and slew, or 1.5 ps for constraints and pulse widths, the interval is split at that midpoint and the new points are characterised. A setup, hold or recovery midpoint is checked by the two runs at the ends of the bound about the bilinear value. Where the far end passes and the near end fails, the figure lies within the bound and no search follows. Otherwise the search goes on from that bracket to 0.1 ps, and the error is known. A midpoint that a split makes a grid point is then searched to 0.1 ps from its bracket before the next round. Removal is the greater of two histories, so its midpoints are full searches. The constraint bound lies 0.5 ps inside the 2 ps margin of the direct-run constraint check, which leaves room for the search's 0.1 ps resolution and the solver's step noise (design review, B11). The search stops after four rounds. An index is not split again once it holds 14 points (delay tables) or 11 points (constraint and pulse-width tables) at the start of a round, but every split that one round finds is made, so the constraint and pulse-width grids of the CI build hold 10 to 17 points an index. The midpoints of the last grid are still run, and every interval that still misses is reported with its error. ``make report`` writes doc/grids.txt, every added point with the error that required it and every remaining miss. The remaining misses also stand in signoff/pending.
+Each table starts from the kit's indices for that cell, arc and corner. A direct run at the midpoint of every interval, on every grid line of the other index and at the centres of the cells beside it, is compared with the bilinear value. Where it misses the working bound, 5% or 2 ps for delay and slew or 1.5 ps for constraints and pulse widths, the interval is split and the new points are characterised. The constraint bound lies 0.5 ps inside the 2 ps margin of the direct-run constraint check, which leaves room for the search's 0.1 ps resolution and the solver's step (design review, B11).
+
+A miss on a grid line of the other index belongs to the interval checked. A miss at the centre of a cell is the sum of the interpolation errors along the two indices, and it belongs to the index whose part is the larger. Along the other index that part is the centre's figure less the mean of the interval's two points on the cell's edges. A bend along the data transition therefore splits the data index, not every interval of the clock index beside it.
+
+An interval is split at its midpoint, or at a kink where one shows. The two straight lines that run through the neighbouring intervals along the index, or through one neighbour and the measured midpoint, are crossed, and where the crossing lies inside the interval and the line on the midpoint's side reproduces the midpoint within half the bound, the split is placed at the crossing, at least a tenth of the interval from either end. A pulse width that turns into a triangle pulse near the fastest clock transitions is such a kink.
+
+A setup, hold or recovery midpoint is checked by the two runs at the ends of the bound about the bilinear value. Where the far end passes and the near end fails, the figure lies within the bound and no search follows. Otherwise the search goes on from that bracket to 0.1 ps, and the error is known. A midpoint that a split makes a grid point is then searched to 0.1 ps before the next round, under both data histories for a flip-flop's D pin. Removal is the greater of two histories, so its midpoints are full searches.
+
+The caps on points and rounds are a budget, never a bound. In the first four rounds every interval that misses the working bound is split, until an index holds 14 points (delay tables) or 11 points (constraint and pulse-width tables) at the start of a round. Past that budget, an interval is split only while it misses the specification's limit, 5% or 2 ps for delay and slew and 2 ps for constraints and pulse widths, for at most six more rounds and down to a thousandth of its index's span. An interval that misses only the working bound when the budget is spent stays as it is, and its miss is reported and listed. An interval that still misses the limit when the splitting stops leaves its cell out of the written library, because a cell is written only with every arc of its function. ``uglis liberty`` prints the table and its error, and the cell stands in signoff/pending by name.
+
+``make report`` writes doc/grids.txt, every added point with the error that required it and whether it was added past the budget, and every remaining miss. The remaining misses also stand in signoff/pending.
 
 Interpolation is bilinear inside the grid and linear from the end intervals outside it, as OpenSTA does, and uglis/tables.py is the one implementation.
 

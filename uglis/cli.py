@@ -154,7 +154,8 @@ def command_liberty(arguments):
     check_kit(kit_name, corners, samples=())
     texts = {}
     for corner in corners:
-        texts.update(liberty.render(arguments.build, corner, cells, kit_name))
+        texts.update(liberty.render(arguments.build, corner, cells, kit_name,
+                                    made_by=liberty.generator(arguments.config, corner.name)))
     for path in files.write_all(texts):
         print(f"wrote {path}")
     return 0

@@ -20,11 +20,13 @@ def grids(build, cell_names, corners, kit_name="sky130hd"):
                     lines.append(
                         f"    index_{added['axis']} += {added['value']:.6g}  {added['table']} at {added['point']}"
                         f" missed by {added['error_ns'] * 1e3:.2f} ps (bound {added['allowed_ns'] * 1e3:.2f} ps)"
+                        + ("  past the budget" if added.get("past_cap") else "")
                     )
                 for miss in group["misses"]:
                     lines.append(
                         f"    MISS index_{miss['axis']} {miss['interval']}  {miss['table']} at {miss['point']}"
                         f" off by {miss['error_ns'] * 1e3:.2f} ps (bound {miss['allowed_ns'] * 1e3:.2f} ps)"
+                        + ("  PAST THE LIMIT, cell left out" if miss.get("over_limit") else "")
                     )
     return "\n".join(lines) + "\n"
 

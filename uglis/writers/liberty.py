@@ -146,8 +146,21 @@ def cell_text(data, kit_, sigma=None):
     )
 
 
-def header_text(corner, header):
-    return environment().get_template("header.lib.j2").render(corner=corner, header=header, thresholds=THRESHOLDS)
+# the make target that builds the library of each configuration
+MAKE_TARGETS = {"uglis.toml": "make library", "release.toml": "make release"}
+
+
+def generator(configuration, corner_name):
+    """The command that writes a corner's library, as its first line names it."""
+    name = Path(configuration).name
+    command = f"uglis --config signoff/{name} liberty --corners {corner_name}"
+    return f"{MAKE_TARGETS[name]} ({command})" if name in MAKE_TARGETS else command
+
+
+def header_text(corner, header, made_by=None):
+    made_by = made_by or generator("uglis.toml", corner.name)
+    return environment().get_template("header.lib.j2").render(corner=corner, header=header, thresholds=THRESHOLDS,
+                                                              made_by=made_by)
 
 
 def cell_sigma(build, corner_name, data, kit_name):
@@ -171,13 +184,13 @@ def over_limit(data):
     return found
 
 
-def render(build, corner, cell_names, kit_name="sky130hd", report=print):
+def render(build, corner, cell_names, kit_name="sky130hd", report=print, made_by=None):
     """{path: text} of a corner's header, its cell files and the merged library, all rendered before any is written;
     a cell left out maps its file to None, which removes an old one."""
     kit_ = kit.kit(kit_name)
     header = kit.read_header(kit_, corner.name)
     folder = Path(build) / "lib" / corner.name
-    texts = {folder / "header.lib": header_text(corner, header)}
+    texts = {folder / "header.lib": header_text(corner, header, made_by)}
     for name in cell_names:
         full = kit_.cell_name(name)
         data = characterise.load(build, full, corner.name)
