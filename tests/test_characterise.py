@@ -608,11 +608,24 @@ def test_a_split_lands_on_a_kink_between_straight_neighbours():
     assert 0.09 in [round(x, 9) for x in group.index_1]
 
 
-def test_a_kink_in_the_first_interval_is_found_from_its_midpoint():
+def test_a_kink_in_the_first_interval_is_found_once_a_midpoint_gives_it_a_neighbour():
     group = pulse_group([0.01, 0.07, 0.13, 0.5])
-    pulse_fill(group, lambda x: 0.1 + 0.5 * max(0.0, 0.05 - x))
+    figure = lambda x: 0.1 + 0.5 * max(0.0, 0.05 - x)
+    pulse_fill(group, figure)
     judged(group)
-    assert [a["value"] for a in group.added] == [pytest.approx(0.05)]
+    assert [a["value"] for a in group.added] == [0.04]
+    pulse_fill(group, figure)
+    judged(group)
+    assert [a["value"] for a in group.added][1:] == [pytest.approx(0.05)]
+
+
+def test_a_smooth_bend_is_split_at_its_midpoint():
+    group = pulse_group([0.01, 0.07, 0.13, 0.5, 1.5])
+    pulse_fill(group, lambda x: 0.1 + 0.4 * x * x)
+    judged(group)
+    assert group.added
+    centres = {characterise.middle(a, b) for a, b in zip([0.01, 0.07, 0.13, 0.5], [0.07, 0.13, 0.5, 1.5])}
+    assert {a["value"] for a in group.added} <= centres
 
 
 def test_a_bump_that_no_pair_of_lines_explains_is_split_at_its_midpoint():

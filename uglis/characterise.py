@@ -258,7 +258,7 @@ def kink(group, axis, interval, name, point):
 
     The lines run through the neighbouring intervals along the axis and through the measured midpoint, on the
     line of the other index that holds the worst check point. A crossing is taken where it lies inside the interval
-    and the two lines reproduce the midpoint within the bound.
+    and the line on the midpoint's side, drawn through a neighbour, reproduces the midpoint within half the bound.
     """
     low, high = interval
     centre = middle(low, high)
@@ -286,6 +286,9 @@ def kink(group, axis, interval, name, point):
         if found is None or not low < found < high:
             continue
         line = first if centre <= found else second
+        # a line drawn through the midpoint cannot confirm the crossing
+        if (centre, measured) in line:
+            continue
         (x1, y1), (x2, y2) = line
         if abs(y1 + (y2 - y1) * (centre - x1) / (x2 - x1) - measured) > allowed / 2:
             continue
