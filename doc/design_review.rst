@@ -177,7 +177,7 @@ The first build of the CI sample found the cases below. Each is entered with its
 Findings of the shared review after the first build
 ---------------------------------------------------
 
-The shared design review holds findings 13 to 24, from the first build and from a reading of the revised plan. Each is entered with its failing case, its severity there, the fix or the reason for none, and the test or run that covers it. Runs P, Q and R are those of the manual's Results section.
+The shared design review holds findings 13 to 29, from the first build, from a reading of the revised plan and from the review after the first landing. Each is entered with its failing case, its severity there, the fix or the reason for none, and the test or run that covers it. Runs P, Q and R are those of the manual's Results section.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +248,28 @@ The shared design review holds findings 13 to 24, from the first build and from 
      - none
      - No change: signoff/release.toml includes the locked signoff/release.limits.toml.
      - ``signoff lock`` in the project's tree.
+   * - 25
+     - From run S, a second history for every setup and hold search, the Cinv fault, the skew matrix and constraint Monte Carlo would bring the two-core CI to about 68 minutes.
+     - high
+     - A grid point is searched in full under the closed history and the open history is run at that figure, searched on only where it fails, so the second history costs about two runs a point rather than a search. The skew study, constraint Monte Carlo and the Cinv fault are not built yet and keep their rows.
+     - The two-core CI run of the Results section, with its stage times in the Budget section. Rows ``plan:skew``, ``plan:lvf:tables`` and ``plan:fault:cinv-length``.
+   * - 26
+     - Constraint Monte Carlo needs over 10,000 transients in CI, and a draw searched under another history than its nominal value biases the sigma.
+     - high
+     - Not built. build/char/CELL/CORNER.json now records at every grid point which history the written figure holds, so each draw can be searched under it.
+     - Row ``plan:lvf:tables``.
+   * - 27
+     - With the worse history written, the direct-run check would fail a correct table under the benign history, whose outside run can pass.
+     - high
+     - Every point runs reference, inside and outside under both histories. The inside run must pass under both and the outside run must fail under at least one, which for a correct table is the history that it holds. The history is part of every job's points and so of the cache key.
+     - tests/test_direct_constraints.py, judge cases on unequal histories in both orders, and real runs at hold fall (1.4 ns, 1.4 ns): a table lowered by 3 ps fails inside under closed and passes under open, and a correct worse-of value passes with the open outside run passing. tests/test_characterise.py and tests/test_bench.py, two jobs that differ only in their history.
+   * - 28
+     - Leaving out a required table drops its cell, so dfxtp_2 would leave the CI library for a pulse-width miss of 2.16 ps.
+     - medium
+     - The caps on points and rounds are a budget. Past it an interval is split while it misses the 2 ps limit, at a kink where a neighbour's line confirms one, for at most six more rounds. A cell whose table still misses the limit is left out of the written library and printed. A miss at a cell's centre belongs to the index whose interpolation makes it.
+     - tests/test_characterise.py (a table past the limit split past its cap, one between 1.5 and 2 ps listed, both orders of two tables of which one misses, kinks, the owning index) and tests/test_liberty.py (a cell over the limit left out). The grid reports of the CI and release runs.
+   * - 29
+     - The combined library's sf and fs sections drive opposite to their labels.
+     - medium
+     - Not built; the skew study comes with its own issue.
+     - Row ``plan:skew``.

@@ -26,7 +26,7 @@ FALLBACK = 2
 # the miss limit at 200 draws, so dfxtp_2 keeps the two of least miss probability
 POINTS = {
     "sky130_fd_sc_hd__dfxtp_2": [(1, 1), (1, 3)],
-    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 6), (2, 3)],
+    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 4), (2, 3)],
 }
 # figures of those positions whose pilot miss probability, in %, reaches the limit at 200 draws (doc/sigma_points.txt,
 # the chosen set); they are printed and not gated, and belong to the release build's check with more draws
@@ -40,7 +40,7 @@ OVER_LIMIT = {
 # pilot candidates spread over each grid outside lvf.subset
 PILOT_CANDIDATES = {
     "sky130_fd_sc_hd__dfxtp_2": [(1, 1), (1, 3), (1, 5), (2, 2), (2, 4), (4, 1), (4, 4), (5, 5)],
-    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 6), (2, 3), (2, 8), (3, 10), (5, 2), (6, 7), (7, 4)],
+    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 4), (2, 3), (2, 6), (3, 8), (5, 2), (6, 5), (7, 3)],
 }
 
 
