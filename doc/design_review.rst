@@ -273,3 +273,73 @@ The shared design review holds findings 13 to 29, from the first build, from a r
      - medium
      - Not built; the skew study comes with its own issue.
      - Row ``plan:skew``.
+
+Cases of the review after the first landing
+-------------------------------------------
+
+The review after the first landing brought the cases C1, C4, C5 and C8 to C11. C2, C3, C6 and C7 came up while they were mended. Runs T, U and V are those of the manual's Results and Release sections. The history probe and the accuracy probe were one-off scripts on the extracted dfxtp_2 at tt_025C_1v80, not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or what stays open
+     - Covered by
+   * - C1
+     - Written tables kept midpoint misses over the 2 ps limit because refinement stopped at its cap: dfxtp_2 CLK min_pulse_width fall (2.16 ps), and in the release library dfrtp_1 CLK min_pulse_width fall (2.22 ps), RESET_B min_pulse_width fall (2.78 ps) and removal_rising rise (2.42 ps), dlxtn_1 setup_rising fall (3.07 ps) and hold_rising fall (2.58 ps).
+     - high
+     - The caps are a budget. Past it an interval is split while it misses the limit, at a kink where one is confirmed, for at most six more rounds, and a cell whose table still misses the limit is left out and printed (finding 28).
+     - tests/test_characterise.py and tests/test_liberty.py. The grid reports of runs U and V and the ``plan:grid:`` rows of signoff/pending.
+   * - C2
+     - With the cap lifted, a miss at a cell's centre that came from the bend along the data transition split every interval of the clock index beside it. The first build with the lifted cap grew setup rise of dfxtp_2 to 33 by 34 points and ran 123,060 transients in 2,618 s on seven workers.
+     - high
+     - A centre's miss belongs to the index whose interpolation makes it, found from the interval's two points on the cell's edges. The next build held 9 to 14 points an index.
+     - tests/test_characterise.py, a bend along either index in both orientations.
+   * - C3
+     - A kink taken from a line drawn through the midpoint confirmed itself, so a smooth bend was split away from its midpoint. Hold fall of dfxtp_2 kept the cell from 0.01 ns to 0.247 ns of D transition, and the direct-run check failed at (0.07 ns, 0.07 ns), whose inside run missed its limit by 0.5 ps under both histories.
+     - high
+     - A kink is taken only where the line on the midpoint's side runs through a neighbour and reproduces the midpoint within half the bound. The check then passed all 36 points.
+     - tests/test_characterise.py, a smooth bend split at its midpoints, which fails with the old rule, and a kink in the first interval found once a midpoint gives it a neighbour.
+   * - C4
+     - Hold of dfxtp_2 depends on the data history: at hold fall (1.4 ns, 1.4 ns) the inside run of the direct-run check passed when the data's previous edge came while the master was open and failed when it came while the master was closed.
+     - high
+     - Setup and hold are searched under both histories at every grid point, and the table holds the worse. Run T measured the closed history worse by up to 2.24 ps in hold fall and by 0.52 to 1.34 ps in setup fall, with the two within 0.32 ps in the rise tables. The cause is the floating node a_561_413 of the master's feedback (manual, Data histories).
+     - tests/test_flop.py and tests/test_characterise.py, the worse of two unequal histories in both orders and two cache entries for two histories. The direct-run check of run U under both histories.
+   * - C5
+     - The searches at reltol=1e-3 put hold fall of dfxtp_2 at (1.4 ns, 1.4 ns) 1.1 ps earlier than the check's decks at 1e-4. Over the check's 36 points the accuracy probe found the 1e-3 figures up to 1.34 ps from those at 1e-4, past the 0.5 ps that the grid bound leaves inside the check's margin.
+     - high
+     - The searches run at reltol=3e-4, at most 0.42 ps from 1e-4 in the probe, at 1.56 times the cost of a run.
+     - The accuracy probe, and the direct-run check of run U.
+   * - C6
+     - A previous data edge late in the open phase raises hold rise: with its crossing 0.50 ns before the clock's instead of 0.73 ns, by 3.0 ps at (0.07 ns, 0.07 ns) in the history probe, because the master node a_466_413 has not settled.
+     - medium
+     - Open. The tables hold a previous edge at the start of the open phase.
+     - Row ``plan:measure:sky130_fd_sc_hd__dfxtp_2/previous-edge-lead``.
+   * - C7
+     - lib/release/uglis_tt_025C_1v80.lib said that ``make library`` generated it, while the release stages had.
+     - low
+     - The first line names the make target and configuration that wrote the library.
+     - tests/test_liberty.py, the first line under both configurations. The samples of runs U and V.
+   * - C8
+     - A cache entry cut short gave a raw JSONDecodeError traceback from ``make characterise``.
+     - medium
+     - A damaged entry is named on one line, measured again and replaced.
+     - tests/test_bad_input.py, four kinds of damage, a sound entry read without a run, and a real ngspice run of a cut-short entry.
+   * - C9
+     - A characterisation record cut short gave a traceback from ``uglis liberty``, after the new header.lib had been written beside the old library.
+     - medium
+     - Every command renders its files before it writes any and renames them together, and a damaged record is named on one line.
+     - tests/test_bad_input.py, a cut-short record that leaves the old library byte-equal with no new or temporary file.
+   * - C10
+     - A configuration with a TOML syntax error reached the CLI as "argument --corners: expected one argument".
+     - medium
+     - The configuration reader names the file and the TOML error, and a failed query for cells or corners stops make with that line.
+     - tests/test_bad_input.py, through ``uglis corners`` and through ``make -n library``.
+   * - C11
+     - PDK_ROOT unset gave a KitError traceback.
+     - medium
+     - The CLI prints the kit's error on one line with status 2, and checks the kit files before any run.
+     - tests/test_bad_input.py, PDK_ROOT unset, a PDK_ROOT without the kit, and each kit file missing or damaged.

@@ -47,9 +47,14 @@ def fails_naming(result, *names):
     return lines[0]
 
 
+# a make that runs the tests passes these down, and the inner make then prints the folders it enters
+OUTER_MAKE = ("MAKELEVEL", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES")
+
+
 def shell(*words, **environment):
+    inherited = {name: value for name, value in os.environ.items() if name not in OUTER_MAKE}
     return subprocess.run(words, cwd=ROOT, capture_output=True, text=True,
-                          env={**os.environ, "PYTHONPATH": str(ROOT), **environment})
+                          env={**inherited, "PYTHONPATH": str(ROOT), **environment})
 
 
 def record(build, cell, source=None):

@@ -86,3 +86,44 @@ def test_pass_fail_bracket_centres_on_the_neighbours_margin(margin):
     centre, half_width = passfail_bracket(50e-12, margin)
     assert centre == pytest.approx(50e-12 - margin)
     assert half_width == NEIGHBOUR_HALF_WIDTH
+
+
+def made_up_histories(monkeypatch, limits, reference=300e-12):
+    """Every Constraint of the test answers by its history's limit, as `constraint_with` does for one."""
+
+    def outcome(self, offset):
+        limit = limits[self.history]
+        if offset < limit - 40e-12:
+            return False, None
+        if offset >= limit:
+            return True, reference
+        return True, reference * (1 + 0.25 * (limit - offset) / 40e-12)
+
+    monkeypatch.setattr(flop.Constraint, "outcome", outcome)
+
+
+@pytest.mark.parametrize("limits, worse", [({"closed": 50e-12, "open": 47e-12}, "closed"),
+                                           ({"closed": 47e-12, "open": 50e-12}, "open")],
+                         ids=["closed worse", "open worse"])
+def test_the_written_figure_is_the_worse_of_two_histories(monkeypatch, limits, worse):
+    made_up_histories(monkeypatch, limits)
+    result = flop.worse_of_histories(FakeSession(), "hold", "fall", 0.01, 0.01, 0.0005, 10.0, 0.0, passfail=True)
+    assert result["history"] == worse
+    assert result["pushout"] == pytest.approx(34e-3, abs=0.1e-3)
+    assert result["passfail"] == pytest.approx(10e-3, abs=0.1e-3)
+    other = "open" if worse == "closed" else "closed"
+    if worse == flop.PRIMARY:
+        assert result["histories"][other]["at_most"] == pytest.approx(result["pushout"])
+        assert result["histories"][other]["pushout_steps"] == 2
+    else:
+        assert result["histories"][other]["pushout"] == pytest.approx(31e-3, abs=0.1e-3)
+
+
+def test_histories_without_the_primary_are_refused():
+    with pytest.raises(MeasurementError, match="primary"):
+        flop.worse_of_histories(FakeSession(), "setup", "rise", 0.01, 0.01, 0.0005, 10.0, histories=("open",))
+
+
+def test_an_unknown_history_is_refused():
+    with pytest.raises(MeasurementError, match="history"):
+        flop.Constraint(FakeSession(), "setup", "rise", 0.01, 0.01, 0.0005, history="nohistory")

@@ -25,3 +25,16 @@ def test_chunks_never_mix_decks_and_hold_every_job_once():
     chunks = pool.chunks(jobs, range(len(jobs)), 2)
     assert all(len({job["deck"] for _, job in chunk}) == 1 for chunk in chunks)
     assert sorted(index for chunk in chunks for index, _ in chunk) == list(range(len(jobs)))
+
+
+def test_two_jobs_that_differ_only_in_their_history_have_two_cache_entries(tmp_path):
+    from uglis.cache import Cache
+
+    cache = Cache(tmp_path)
+    point = {"check": "hold", "edge": "fall", "related": 1.4, "constrained": 1.4, "pushout": -0.344}
+    keys = [cache.key("deck", "constraint", [{**point, "history": history}], {"pushout_pct": 10.0})
+            for history in ("closed", "open")]
+    assert keys[0] != keys[1]
+    for key, value in zip(keys, ([{"passfail": -0.35}], [{"passfail": -0.352}])):
+        cache.put(key, value)
+    assert [cache.get(key) for key in keys] == [[{"passfail": -0.35}], [{"passfail": -0.352}]]
