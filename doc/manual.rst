@@ -199,7 +199,7 @@ The engine loads libngspice through ctypes. Its rules:
 
 The cache key of a job is the SHA-256 of the rendered deck, the content of every model file it includes, the ngspice version, the measurement settings, the job's points, and the content of the engine, bench, kit reader, cell list, measurement code and deck templates. A corrected measurement therefore never reads an old result.
 
-Timing runs (delay, transition, capacitance, leakage) use ``reltol=1e-4 trtol=1``, and the searches ``reltol=1e-3 trtol=1``. On dfxtp_2 at tt these give a rise transition of 21.61 ps at a 10 ps clock and 0.5 fF, against 21.55 ps at ``trtol=0.15``. The searches move setup by 0.3 ps between the two settings.
+Timing runs (delay, transition, capacitance, leakage) use ``reltol=1e-4 trtol=1``, and the searches ``reltol=3e-4 trtol=1``. On dfxtp_2 at tt the timing setting gives a rise transition of 21.61 ps at a 10 ps clock and 0.5 fF, against 21.55 ps at ``trtol=0.15``. The searches ran at ``reltol=1e-3`` until the direct-run check found hold fall at (1.4 ns, 1.4 ns) 1.1 ps earlier than its own decks at 1e-4. A one-off probe then searched the closed history at the check's 36 points under four settings. Against 1e-4, 1e-3 moved the figures by up to 1.34 ps and 3e-4 by at most 0.42 ps, within the 0.5 ps that the grid bound leaves inside the check's margin, for 0.164 s a run against 0.105 s at 1e-3 and 0.211 s at 1e-4 on that machine.
 
 Measurements
 ------------
@@ -324,7 +324,7 @@ Interpolation is bilinear inside the grid and linear from the end intervals outs
 Liberty
 -------
 
-``uglis liberty`` writes build/lib/CORNER/header.lib and build/lib/CORNER/cells/CELL.lib from the Jinja2 templates in uglis/writers/templates, each to a temporary name that is renamed when complete, and merges them into build/lib/CORNER/uglis_CORNER.lib. The header repeats the kit header's units, thresholds, derate and driver waveform, and names the corner's operating conditions. Tables carry their own indices, so the templates' indices are placeholders. Every timing group states related_pin and timing_type, and delay arcs state timing_sense. lib/ holds the merged library of each written corner of the CI build, each saying in its first line which command generated it, and ``signoff run`` requires them equal to the ones just built.
+``uglis liberty`` writes build/lib/CORNER/header.lib and build/lib/CORNER/cells/CELL.lib from the Jinja2 templates in uglis/writers/templates, each to a temporary name that is renamed when complete, and merges them into build/lib/CORNER/uglis_CORNER.lib. The header repeats the kit header's units, thresholds, derate and driver waveform, and names the corner's operating conditions. Tables carry their own indices, so the templates' indices are placeholders. Every timing group states related_pin and timing_type, and delay arcs state timing_sense. The first line names the make target and the ``uglis`` command that wrote the library, ``make library`` for signoff/uglis.toml and ``make release`` for signoff/release.toml. lib/ holds the merged library of each written corner of the CI build and lib/release/ that of the release build, and ``signoff run`` requires them equal to the ones just built. A cell with a table that still misses the specification's limit between grid points when its refinement stops (section Grids) is left out: ``uglis liberty`` prints the table, its error and the point, writes the library without the cell and removes its old cell file.
 
 A latch's cell group holds ``latch ("IQ", "IQ_N")`` with data_in and enable from uglis/cells.py, and its enable pin is marked as a clock. The writer refuses a cell that lacks any arc or table that ``ARCS`` in uglis/cells.py requires of it, or that has no leakage state, because STA reads a missing check as a met one. The list follows the kit's arcs for each of the seven cells. sdfxbp_1 and edfxtp_1 require their DE, SCD and SCE setup and hold and their CLK min_pulse_width, so neither can be written without them. The ff group of dfrtp_1 carries ``clear : "!RESET_B"``, its Q pin the clear group against RESET_B, and its RESET_B pin the recovery_rising and removal_rising groups against CLK and its own min_pulse_width.
 
@@ -348,11 +348,11 @@ Verification
 
 Four planted faults are built, in five [[fault]] entries of signoff/uglis.toml, and signoff/release.toml holds the same entries against the release build. tests/faults/swapped_constraint.patch makes the writer swap rise_constraint and fall_constraint of the D setup arc, and signoff rebuilds the Liberty on a copy with ``python3 -m uglis.cli liberty``. Its arcs check must fail, and so must the direct-run constraint check below. tests/faults/sqrt_width.patch scales the threshold offset by sqrt(W) instead of 1/sqrt(W), and the hand calculation of tests/test_sensitivity.py must fail on it. tests/faults/swapped_sigma.patch makes the writer swap sigma_type early and late on every ocv_sigma group, and the writer's test on a skewed case, whose late sigma is more than 1.4 times its early sigma, must fail on it. tests/faults/sigma_units.patch writes every sigma in ps in a library whose time unit is ns, and the sigma check below must fail on it. The sigma check itself cannot see the swap: at its points written early and late differ by at most 1.37 ps, under its 2 ps bound, so the swap is caught where the architecture places it, by the writer test. In the signoff run of .ci/run on commit c418fff (run P of Results of the CI build) all five entries are caught. The Cinv length fault of the plan waits for its budget.
 
-``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source. Its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. Each point is one plain deck from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. The deck holds six transient runs, three under each of two data histories, and its control block alters both the clock and the data source between them. The histories differ in where the data's previous edge comes, the edge whose value the clock edge before the measured data edge captures: the first clock edge for setup and the measured clock edge for hold. Under the "closed" history the previous edge comes while the clock is high and the master is closed. For hold it comes in the high phase of the first clock edge, which is stretched so that the clock falls at least 1 ns after the data ramp has ended. For setup the clock is high from the start and the previous edge comes while it is high; the clock then falls, and after an open phase of at least 1 ns it rises as the first clock edge. Under the "open" history the previous edge comes while the clock is low: for hold after the first clock edge has fallen, and for setup early in the low phase from the start. Under "open" the previous edge ends at least 1 ns before the clock edge that captures its value begins to rise. Under each history the data edge comes at a large offset, 2 ps inside the written value and 2 ps outside it, and each history has its own reference clock-to-Q and its own limit of 1.10 times that reference. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side only judges them by the pushout criterion. A point passes when the inside run captures within its limit under both histories and the outside run does not under one history at least. The characterisation writes the worse of the two histories, so the outside run must fail under that one, but between grid lines the check cannot tell which history the table holds, and it asks for one. The report line gives the inside and outside result and the reference of each history and names the histories under which the outside run failed. The check imports nothing from uglis/measure and builds its own stimulus. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, and setup rise, setup fall and hold fall failed at (0.07, 0.07) ns, where the grid report held midpoint misses of 2.4 to 2.8 ps, which led to the split grids. CI checks dfxtp_2, and the release build dfxtp_2 and dfrtp_1. On the CI build of commit 489468b, whose midpoints were checked by the two runs at the ends of the bound, all 36 points of dfxtp_2 passed the earlier check of one history, whose hold stimulus was the present open one and whose setup stimulus had no previous data edge. With both histories, on the copy of the CI sample of commit 4d59576 in tests/cases/direct, which was characterised before the histories, and on the extracted fixture netlist, 34 of 36 points pass. Hold fall fails at (1.5, 1.5) and (1.4, 1.4) ns, because the inside run under "closed" captures in 553.81 ps against a limit of 552.41 ps and in 547.04 ps against 545.87 ps, while it passes under "open". The whole check took 194 s with three processes on a machine that a characterisation was loading, and one point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) 17 s alone against 11 s with one history. At that point the characterisation's worse-of value, -343.95 ps from "closed", passes, and 3 ps below it the inside run fails under "closed", as it should. The outside run fails under "open" too, however, and 3 ps below the value so does the inside run, where the characterisation's figure of "open" (-346.31 ps) says both should pass. The searches of the characterisation run at reltol 1e-3. At the 1e-4 of its timing runs the same searches give -342.83 ps under "closed" and -344.89 ps under "open", and the check's own runs agree with those. The check gates CI.
+``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source, and its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. Each point is one plain deck from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. It holds six transient runs, three under each data history of the section Data histories: the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. The check builds its own stimulus and imports nothing from uglis/measure. Its open history ends the previous data ramp at least 1 ns before the clock edge that captures its value, and its closed history at least 1 ns before the clock falls. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side judges them by the pushout criterion, each history against 1.10 times its own reference. A point passes when the inside run passes under both histories and the outside run fails under one history at least. A correct table holds the worse history, under which its outside run fails, while under the benign history the outside run can pass, and between grid lines the check cannot tell which history the table holds. The report line gives each history's results and reference and names the histories under which the outside run failed. CI checks dfxtp_2, and the release build dfxtp_2 and dfrtp_1. The check gates CI. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, which led to the split grids. On the copy of the CI sample of commit 4d59576 in tests/cases/direct, characterised under one history, 34 of 36 points pass: at hold fall (1.5, 1.5) and (1.4, 1.4) ns the inside run fails under the closed history, with 553.81 ps against a limit of 552.41 ps and 547.04 ps against 545.87 ps, and passes under the open one. One point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) ns 17 s against 11 s with one history.
 
 ``uglis check-sigma --corner tt_025C_1v80`` (``make check-sigma``, the CI stage after the Liberty) reads the written early and late sigma back from the library and compares them with 200 fresh draws (``sigma_check.DRAWS``), seeds 5000 to 5199, at fixed grid points that the fit never saw. These are index positions (1, 1) and (1, 3) of dfxtp_2 and (1, 1), (1, 6) and (2, 3) of inv_1 (``sigma_check.POINTS``). A comparison passes within 2 ps or 10% of the fresh sigma, whichever is larger. The fresh sigma comes from the tables' own estimator, one shape per table pooled over the cell's check points. For each comparison the check prints the share of 1,000 paired bootstrap resamples in which the table side, refitted from resampled table draws with its shape fitted again, and the fresh side, its points pooled the same way, differ from their estimates by more than the bound. A resample with a zero spread at some point has no fit and counts as a miss, and the line says how many there were. The last line is PASS or FAIL. A fresh record of an earlier run with the same seeds, points and NLDM values is reused, because the draws do not depend on the Liberty.
 
-The points come from ``uglis sigma-pilot --corner tt_025C_1v80 --draws 200 --base-seed 7000``, whose report is doc/sigma_points.txt. It draws 200 times, with seeds 7000 to 7199 that neither the tables nor the check use, at eight candidate positions outside the fit's subset for each cell (``sigma_check.PILOT_CANDIDATES``), and computes each figure's miss probability as the check does, with the pilot draws as the fresh side. It keeps the positions where all eight figures lie under 1%, computes them again pooled as the check would pool them, and drops the worst position while any figure reaches 1%. It never reads the written library. On commit 54a6c8d, with the tables of commit 790f965, inv_1 keeps (1, 1), (1, 6) and (2, 3), where every figure is 0.0%. No dfxtp_2 position qualifies. Its cell_rise sigma exceeds 8 ps everywhere, both sides carry 7% to 9% relative error at 200 draws, and cell_rise misses with 4.5% to 37.7% probability at every candidate. dfxtp_2 therefore keeps the two positions of least miss probability (``sigma_check.FALLBACK``), (1, 1) and (1, 3), where cell_rise misses with 6.7% to 9.9% and the other tables with at most 1.2%, and signoff/pending holds that. The inv_1 points have sigmas of 0.06 to 3.1 ps, so there the 2 ps bound governs and the check cannot tell a sigma from a third of it. The candidates at slower slews or larger loads miss with up to 49.9%.
+The points come from ``uglis sigma-pilot --corner tt_025C_1v80 --draws 200 --base-seed 7000``, whose report is doc/sigma_points.txt. It draws 200 times, with seeds 7000 to 7199 that neither the tables nor the check use, at eight candidate positions outside the fit's subset for each cell (``sigma_check.PILOT_CANDIDATES``), and computes each figure's miss probability as the check does, with the pilot draws as the fresh side. It keeps the positions where all eight figures lie under 1%, computes them again pooled as the check would pool them, and drops the worst position while any figure reaches 1%. It never reads the written library. The refined grids of this release left inv_1 a load index of 10 points instead of 12, so its candidates were placed again on the same slews and on loads of its new index, and the pilot was run again on the build of commit 776b675, whose tables and LVF draws CI makes again. There inv_1 keeps (1, 1), (1, 4) and (2, 3), where every figure is 0.0%, and the dfxtp_2 part, whose delay grid did not change, gave the same figures as the earlier pilot on commit 54a6c8d. No dfxtp_2 position qualifies. Its cell_rise sigma exceeds 8 ps everywhere, both sides carry 7% to 9% relative error at 200 draws, and cell_rise misses with 4.5% to 37.7% probability at every candidate. dfxtp_2 therefore keeps the two positions of least miss probability (``sigma_check.FALLBACK``), (1, 1) and (1, 3), where cell_rise misses with 6.7% to 9.9% and the other tables with at most 1.2%, and signoff/pending holds that. The inv_1 points have sigmas of 0.06 to 3.1 ps, so there the 2 ps bound governs and the check cannot tell a sigma from a third of it. The candidates at slower slews or larger loads miss with up to 49.9%.
 
 The pilot's chosen set gives each figure of the chosen positions its own miss probability, and the check gates only the figures under 1%. ``sigma_check.OVER_LIMIT`` lists the others, dfxtp_2 cell_rise early and late at both positions (6.7% to 9.9%) and cell_fall late (1.0% and 1.2%). They are printed with the words "not gated" and belong to the release build's check with more draws, which is not built yet, and signoff/pending holds that. A test requires the list to equal the chosen set of doc/sigma_points.txt, and the verdict fails where a cell has no gated comparison. On the CI build of commit 489468b with three workers, check-sigma took 84 s and passed 34 of 34 gated comparisons. The one closest to its bound is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), 6.304 ps written against 5.273 ps fresh, a difference of +1.031 ps against 2 ps with a miss probability of 0.1%. The six comparisons that are not gated all lie within the bound, the closest being dfxtp_2 cell_fall late at (0.023 ns, 0.0123 pF), -1.085 ps against 2 ps.
 

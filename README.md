@@ -20,6 +20,12 @@ Build the release library (dfxtp_2, dfrtp_1, dlxtn_1 and inv_1, configured by si
 
 It extracts, characterises, runs the Monte Carlo of the LVF delay arcs, writes the Liberty and the Verilog models, runs the direct-run constraint check on dfxtp_2 and dfrtp_1 and the sigma check, and ends with `signoff run signoff/release.toml`. `make release-samples` copies its Liberty to lib/release/ and the Verilog models of dfrtp_1 and dlxtn_1 to verilog/.
 
+Report setup and hold of dfxtp_2 under each data history at the direct-run check's points and a sample of each table (about 10 core-minutes, not a CI stage):
+
+    make histories
+
+A missing or damaged file or setting stops every command with one line that names it; the manual's section Bad input lists them.
+
 ## Tools the project needs
 
 | tool | use |
