@@ -346,7 +346,7 @@ Verification
 
 ``signoff run signoff/uglis.toml`` is the sign-off. It reads the libraries with OpenSTA and Yosys, simulates delays, slews, constraints, capacitance and leakage again, compares the tables with the kit's, checks the committed samples and the goals of the locked specification. Only a last line of SIGNOFF PASS is signed off. The project writes no check of its own for what signoff judges.
 
-Four planted faults are built, in five [[fault]] entries of signoff/uglis.toml, and signoff/release.toml holds the same entries against the release build. tests/faults/swapped_constraint.patch makes the writer swap rise_constraint and fall_constraint of the D setup arc, and signoff rebuilds the Liberty on a copy with ``python3 -m uglis.cli liberty``. Its arcs check must fail, and so must the direct-run constraint check below. tests/faults/sqrt_width.patch scales the threshold offset by sqrt(W) instead of 1/sqrt(W), and the hand calculation of tests/test_sensitivity.py must fail on it. tests/faults/swapped_sigma.patch makes the writer swap sigma_type early and late on every ocv_sigma group, and the writer's test on a skewed case, whose late sigma is more than 1.4 times its early sigma, must fail on it. tests/faults/sigma_units.patch writes every sigma in ps in a library whose time unit is ns, and the sigma check below must fail on it. The sigma check itself cannot see the swap: at its points written early and late differ by at most 1.37 ps, under its 2 ps bound, so the swap is caught where the architecture places it, by the writer test. In the signoff run of .ci/run on commit c418fff (run P of Results of the CI build) all five entries are caught. The Cinv length fault of the plan waits for its budget.
+Four planted faults are built, in five [[fault]] entries of signoff/uglis.toml, and signoff/release.toml holds the same entries against the release build. tests/faults/swapped_constraint.patch makes the writer swap rise_constraint and fall_constraint of the D setup arc, and signoff rebuilds the Liberty on a copy with ``python3 -m uglis.cli liberty``. Its arcs check must fail, and so must the direct-run constraint check below, which the second entry runs on the two setup tables that the fault touches (``--tables setup_rise,setup_fall``), 18 points instead of 36. tests/faults/sqrt_width.patch scales the threshold offset by sqrt(W) instead of 1/sqrt(W), and the hand calculation of tests/test_sensitivity.py must fail on it. tests/faults/swapped_sigma.patch makes the writer swap sigma_type early and late on every ocv_sigma group, and the writer's test on a skewed case, whose late sigma is more than 1.4 times its early sigma, must fail on it. tests/faults/sigma_units.patch writes every sigma in ps in a library whose time unit is ns, and the sigma check below must fail on it. The sigma check itself cannot see the swap: at its points written early and late differ by at most 1.37 ps, under its 2 ps bound, so the swap is caught where the architecture places it, by the writer test. In the signoff runs of runs U, V and W all five entries are caught. The Cinv length fault of the plan waits for its budget.
 
 ``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source, and its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. Each point is one plain deck from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. It holds six transient runs, three under each data history of the section Data histories: the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. The check builds its own stimulus and imports nothing from uglis/measure. Its open history ends the previous data ramp at least 1 ns before the clock edge that captures its value, and its closed history at least 1 ns before the clock falls. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side judges them by the pushout criterion, each history against 1.10 times its own reference. A point passes when the inside run passes under both histories and the outside run fails under one history at least. A correct table holds the worse history, under which its outside run fails, while under the benign history the outside run can pass, and between grid lines the check cannot tell which history the table holds. The report line gives each history's results and reference and names the histories under which the outside run failed. CI checks dfxtp_2, and the release build dfxtp_2 and dfrtp_1. The check gates CI. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, which led to the split grids. On the copy of the CI sample of commit 4d59576 in tests/cases/direct, characterised under one history, 34 of 36 points pass: at hold fall (1.5, 1.5) and (1.4, 1.4) ns the inside run fails under the closed history, with 553.81 ps against a limit of 552.41 ps and 547.04 ps against 545.87 ps, and passes under the open one. One point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) ns 17 s against 11 s with one history.
 

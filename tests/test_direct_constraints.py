@@ -567,3 +567,24 @@ def test_the_worse_of_value_passes_outside_under_open(hold_fall_runs):
 def test_the_command_fails_without_a_liberty(tmp_path):
     with pytest.raises(SystemExit, match="no Liberty"):
         cli.main(["--build", str(tmp_path), "check-constraints", "--corner", CORNER])
+
+
+def test_the_check_runs_only_the_named_tables(monkeypatch, tmp_path):
+    seen = []
+
+    def refused(point, *arguments):
+        seen.append(point.table)
+        raise CheckError("no run in this test")
+
+    monkeypatch.setattr(constraints, "run_point", refused)
+    lines = []
+    failures = constraints.check(config.corner(CORNER), "sky130hd", SAMPLE, NETLIST, tmp_path, report=lines.append,
+                                 tables=constraints.table_names("setup_rise,setup_fall"))
+    assert sorted(set(seen)) == ["setup_fall", "setup_rise"] and len(seen) == 18
+    assert failures == 18 and lines[-1] == "0 of 18 points pass, bound 2 ps"
+
+
+@pytest.mark.parametrize("text", ["setup_up", "", "setup_rise,nothing"])
+def test_an_unknown_table_name_is_refused(text):
+    with pytest.raises(CheckError, match="no table"):
+        constraints.table_names(text)

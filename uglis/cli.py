@@ -339,7 +339,8 @@ def command_check_constraints(arguments):
     netlist = netlist_of(arguments, kit_name, cell)
     folder = build / "check" / "constraints" / corner.name
     try:
-        failures = constraints.check(corner, kit_name, liberty, netlist, folder, cell)
+        failures = constraints.check(corner, kit_name, liberty, netlist, folder, cell,
+                                     tables=constraints.table_names(arguments.tables))
     except constraints.CheckError as error:
         raise SystemExit(f"uglis: {error}")
     except LibertyParserError as error:
@@ -475,6 +476,7 @@ def parser():
     item.add_argument("--corner", required=True, type=name_list)
     item.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_2")
     item.add_argument("--liberty", help="the Liberty to check; the corner's built library by default")
+    item.add_argument("--tables", help="only these tables, as setup_rise,setup_fall; all four by default")
     item.set_defaults(run=command_check_constraints)
 
     item = sub.add_parser("histories", help="setup and hold under each data history at the direct-run check's points and a sample")

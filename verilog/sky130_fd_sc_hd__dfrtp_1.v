@@ -24,11 +24,11 @@ module sky130_fd_sc_hd__dfrtp_1 (CLK, D, RESET_B, Q);
     specify
         (posedge CLK => (Q +: D)) = (0.374988, 0.411928);
         (negedge RESET_B => (Q +: 1'b0)) = (0.232918);
-        $setuphold(posedge CLK &&& RESET_B, posedge D, 0.07575, -0.04481, notifier);
-        $setuphold(posedge CLK &&& RESET_B, negedge D, 0.122938, -0.037545, notifier);
-        $recrem(posedge RESET_B, posedge CLK, -0.200875, 0.322079, notifier);
-        $width(posedge CLK &&& RESET_B, 0.168315, 0, notifier);
-        $width(negedge CLK &&& RESET_B, 0.252718, 0, notifier);
-        $width(negedge RESET_B, 0.344158, 0, notifier);
+        $setuphold(posedge CLK &&& RESET_B, posedge D, 0.076056, -0.044745, notifier);
+        $setuphold(posedge CLK &&& RESET_B, negedge D, 0.123013, -0.038092, notifier);
+        $recrem(posedge RESET_B, posedge CLK, -0.20067, 0.32179, notifier);
+        $width(posedge CLK &&& RESET_B, 0.168417, 0, notifier);
+        $width(negedge CLK &&& RESET_B, 0.251028, 0, notifier);
+        $width(negedge RESET_B, 0.344252, 0, notifier);
     endspecify
 endmodule

@@ -419,8 +419,20 @@ def line(point, grid, written, verdict=None, error=None):
     return f"{head}  {'  '.join(parts)}  outside fails under {failed}  {'ok' if verdict.passes else 'FAIL'}"
 
 
-def check(corner, kit_name, liberty, netlist, folder, cell=CELL, processes=PROCESSES, report=print):
-    """Every listed point; returns the count of points that fail or cannot run."""
+def table_names(text):
+    """Tables named as setup_rise,hold_fall and so on; None for all four."""
+    if text is None:
+        return None
+    names = text.split(",")
+    known = [f"{kind}_{edge}" for kind, edge in TABLES]
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise CheckError(f"no table {', '.join(unknown) or repr(text)}; known: {', '.join(known)}")
+    return names
+
+
+def check(corner, kit_name, liberty, netlist, folder, cell=CELL, processes=PROCESSES, report=print, tables=None):
+    """Every listed point of the named tables, all four by default; returns the count of points that fail or cannot run."""
     if not 1 <= processes <= PROCESSES:
         raise CheckError(f"at most {PROCESSES} processes, not {processes}")
     kit = kits.kit(kit_name)
@@ -428,6 +440,8 @@ def check(corner, kit_name, liberty, netlist, folder, cell=CELL, processes=PROCE
     written = written_tables(liberty, cell)
     work = []
     for point in points():
+        if tables is not None and point.table not in tables:
+            continue
         table = written[(point.kind, point.edge)]
         work.append((point, written_value(table, point), "grid" if on_grid(table, point) else "off-grid"))
     failures = 0
