@@ -500,9 +500,9 @@ def test_the_command_exits_non_zero_on_a_failing_point(monkeypatch, tmp_path):
     for source, target in ((SAMPLE, f"lib/{CORNER}/uglis_{CORNER}.lib"), (NETLIST, f"extracted/{CELL}.spice")):
         (tmp_path / target).parent.mkdir(parents=True)
         (tmp_path / target).write_text(source.read_text())
-    monkeypatch.setattr(constraints, "check", lambda *arguments: 1)
+    monkeypatch.setattr(constraints, "check", lambda *arguments, **keywords: 1)
     assert cli.main(["--build", str(tmp_path), "check-constraints", "--corner", CORNER]) == 1
-    monkeypatch.setattr(constraints, "check", lambda *arguments: 0)
+    monkeypatch.setattr(constraints, "check", lambda *arguments, **keywords: 0)
     assert cli.main(["--build", str(tmp_path), "check-constraints", "--corner", CORNER]) == 0
 
 
