@@ -377,15 +377,15 @@ These rules come from the design review (doc/design_review.rst) and bind the par
 Results of the CI build
 -----------------------
 
-Three runs give the figures of this release. Run P is .ci/run on a fresh clone of commit c418fff with an empty HOME, pinned to two cores with ``taskset -c 0,1``. Run Q is .ci/run on a fresh clone of commit b63d092, whose code equals that of c418fff, on all eight cores of this machine; it took 1,182 s, gave the same figures as run P in every check and report below, and the Budget section gives its stage times. Run R is the release build below. Runs P and Q ended with exit status 0. Run P's library, Verilog models, grid, variation, sensitivity and kit reports equal the committed lib/, verilog/ and doc/ files, and doc/kit_errors.txt and doc/kit_errors.png are its kit report.
+The runs below give the figures of this release. Run U is .ci/run on a fresh clone of commit a56e381 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while run V used the other six. Run W is .ci/run on a fresh clone of commit 6a0fc28 in the same way, with the machine otherwise idle. Both ended with exit status 0. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W, with eight workers, in 86 s. Run U's library, Verilog models, grid, variation and sensitivity reports equal the committed lib/, verilog/ and doc/ files, and doc/kit_errors.txt and doc/kit_errors.png are its kit report.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check of signoff (run P)
+   * - Check of signoff (run U)
      - Result
    * - lock
-     - 2 of 2 items pass
+     - not applicable in a clone, which has no ../shared/lock; ``signoff lock`` passes in the project's tree
    * - rebuilt
      - 3 of 3 items pass (the library and the models of dfxtp_2 and inv_1)
    * - logic
@@ -395,9 +395,9 @@ Three runs give the figures of this release. Run P is .ci/run on a fresh clone o
    * - arcs (delay, slew, setup, hold, pulse width, capacitance, leakage)
      - 31 of 31 items pass; the sigma groups are not simulated by the sign-off
    * - reference, delay and slew median against the kit
-     - 5.854% at tt_025C_1v80 (pass, bound 10%)
+     - 5.542% at tt_025C_1v80 (pass, bound 10%)
    * - goals, constraint median against the kit
-     - 12.858% at tt_025C_1v80 (pass, bound 20%)
+     - 11.565% at tt_025C_1v80 (pass, bound 20%)
    * - faults
      - 5 of 5 entries caught
    * - verdict
@@ -406,42 +406,42 @@ Three runs give the figures of this release. Run P is .ci/run on a fresh clone o
 .. list-table::
    :header-rows: 1
 
-   * - Own check or report (run P)
+   * - Own check or report (run U)
      - Result
    * - unit tests
-     - 774 passed, 2 expected failures (rows ``plan:test:latch-reference-fall`` and ``plan:test:verilog-setup-violation``)
-   * - direct-run constraint check, dfxtp_2
+     - 932 passed, 2 expected failures (rows ``plan:test:latch-reference-fall`` and ``plan:test:verilog-setup-violation``)
+   * - direct-run constraint check, dfxtp_2, both histories
      - 36 of 36 points pass at 2 ps either side of the written value
    * - sigma check, dfxtp_2 and inv_1
      - PASS: 34 of 34 gated comparisons within 2 ps or 10%, none with a miss probability of 1% or more; the largest is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), +1.031 ps against 2 ps (miss probability 0.1%); the 6 comparisons that are not gated lie within the bound, the largest -1.085 ps
    * - kit report, median against the kit by class
-     - delays 6.058% (314 entries), slews 5.379% (314), constraints 12.858% (732, min_pulse_width included)
+     - delays 5.754% (278 entries), slews 5.326% (278), constraints 11.565% (467, min_pulse_width included)
    * - grids
-     - the constraint grids of dfxtp_2 hold 11 to 16 points an index, and 5 intervals still miss the 1.5 ps midpoint bound, by at most 2.16 ps (CLK min_pulse_width fall), listed in signoff/pending
+     - the D setup and hold grids of dfxtp_2 hold 9 to 13 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.79 ps (CLK min_pulse_width rise), listed in signoff/pending
+
+Run T, doc/histories_tt_025C_1v80.txt, searched both histories in full at 29 points of each D table of dfxtp_2. Setup fall was larger under the closed history at all 29, by 0.52 to 1.34 ps, and hold fall at 17, by up to 2.24 ps at (1.4 ns, 1.4 ns), while the other 12 lay within 0.3 ps. In the rise tables the two histories lay within 0.32 ps of each other, the open history above by more than 0.3 ps at two points of setup rise. At the direct-run check's nine points the closed history was larger by 0.57 to 1.34 ps in setup fall and by up to 2.24 ps in hold fall, and the rise tables differed by at most 0.24 ps.
 
 At the kit's own 7 by 7 grid, clock-to-Q of dfxtp_2 lies 4.1%, 14.1% and 18.0% from the kit at the median (tt, ss, ff) with the models that signoff simulates, libs.tech/combined, and 5.9%, 4.0% and 8.3% with the models of libs.tech/ngspice; for inv_1 the figures are 8.9%, 18.8% and 23.8%, and 14.2%, 16.3% and 11.8%. These come from a one-off run of the first slice at the kit's grid, not kept in the repository. The sign-off requires libs.tech/combined and judges within 5% of its own runs, so no table can meet both. The medians of the left-out corners, 17.455% at ss_100C_1v60 and 22.673% at ff_n40C_1v95, come from run C of the first slice, the last that wrote them, and were not measured again.
 
 Release build
 -------------
 
-``make release`` builds the library of signoff/release.toml in build/release, beside the CI build in build/. It holds sky130_fd_sc_hd__dfxtp_2, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__dlxtn_1 and sky130_fd_sc_hd__inv_1 at tt_025C_1v80, the one corner that the configuration gives a ``lib``. It runs the stages of the CI build with ``CONFIG=signoff/release.toml BUILD=build/release``: extract, characterise, the Monte Carlo of the LVF delay arcs (dfxtp_2 and inv_1, the only cells with LVF arcs), liberty, verilog, the direct-run constraint check of dfxtp_2 and dfrtp_1, and the sigma check. It ends with ``signoff run signoff/release.toml``, whose report is build/signoff/release/report.json. signoff/release.toml includes the locked signoff/release.limits.toml and holds the planted faults of signoff/uglis.toml, rebuilt and checked in build/release. ``make release-samples`` copies the release Liberty to lib/release/ and the Verilog models of dfrtp_1 and dlxtn_1 to verilog/. The models of dfxtp_2 and inv_1 in verilog/ are the CI build's.
+``make release`` builds the library of signoff/release.toml in build/release, beside the CI build in build/. It holds sky130_fd_sc_hd__dfxtp_2, sky130_fd_sc_hd__dfrtp_1, sky130_fd_sc_hd__dlxtn_1 and sky130_fd_sc_hd__inv_1 at tt_025C_1v80, the one corner that the configuration gives a ``lib``. It runs the stages of the CI build with ``CONFIG=signoff/release.toml BUILD=build/release``: extract, characterise, the Monte Carlo of the LVF delay arcs (dfxtp_2 and inv_1, the only cells with LVF arcs), liberty, verilog, the direct-run constraint check of dfxtp_2 and dfrtp_1 under both histories, and the sigma check. It ends with ``signoff run signoff/release.toml``, whose report is build/signoff/release/report.json. signoff/release.toml includes the locked signoff/release.limits.toml and holds the planted faults of signoff/uglis.toml, rebuilt and checked in build/release. ``make release-samples`` copies the release Liberty to lib/release/ and the Verilog models of dfrtp_1 and dlxtn_1 to verilog/. The models of dfxtp_2 and inv_1 in verilog/ are the CI build's.
 
 .. code-block:: sh
 
-   make release WORKERS=3
+   make release WORKERS=6
    make release-samples
 
 The cache key holds no path of the build folder, so a copy of build/cache in build/release/cache serves the cells that both builds hold.
 
-The figures below come from run R: the stages of ``make release`` before its signoff run (extract, characterise, lvf, liberty, verilog, check-constraints, check-sigma), run on the tree of commit c418fff with six workers on six cores, then ``make release-samples``, then one ``signoff run signoff/release.toml``. The results of dfxtp_2 and inv_1 were read from a copy of the CI build's cache of the same code. The committed samples lib/release/uglis_tt_025C_1v80.lib, verilog/sky130_fd_sc_hd__dfrtp_1.v and verilog/sky130_fd_sc_hd__dlxtn_1.v come from that run, and the samples were copied before the signoff run, so its rebuilt check compares the copies that it made. The characterisation of dfrtp_1 and dlxtn_1 took 1,215 s on six workers, 5,070 core-seconds in the jobs, and the whole run 1,596 s before the signoff run, which took 215 s.
+Run V is ``make release WORKERS=6`` as one command on a fresh clone of commit 3473fb7, pinned to six cores with ``taskset -c 2-7``. It took 3,098 s, of which the characterisation took 2,083 s, 75,433 transients in 9,681 core-seconds of jobs. Its signoff run failed only the rebuilt check, because the committed samples were those of the first landing. ``make release-samples`` then copied its library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib, verilog/sky130_fd_sc_hd__dfrtp_1.v and verilog/sky130_fd_sc_hd__dlxtn_1.v, and a second ``signoff run signoff/release.toml`` on the same build took 341 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check of signoff (run R)
+   * - Check of signoff (run V, second signoff run)
      - Result
-   * - lock
-     - 2 of 2 items pass
    * - rebuilt
      - 3 of 3 items pass (the library and the models of dfrtp_1 and dlxtn_1)
    * - logic
@@ -451,127 +451,124 @@ The figures below come from run R: the stages of ``make release`` before its sig
    * - arcs
      - 85 of 85 items pass; the sigma groups are not simulated by the sign-off
    * - reference, delay and slew median against the kit
-     - 6.589% at tt_025C_1v80 over the four cells (pass, bound 10%)
+     - 6.479% at tt_025C_1v80 over the four cells (pass, bound 10%)
    * - goals, constraint median against the kit
-     - 13.505% at tt_025C_1v80 over the four cells (pass, bound 20%)
+     - 12.428% at tt_025C_1v80 over the four cells (pass, bound 20%)
    * - faults
      - 5 of 5 entries caught
    * - verdict
      - SIGNOFF OPEN: all that fails stands in signoff/pending
 
-In the same run the direct-run constraint check passes 36 of 36 points of dfxtp_2 and 36 of 36 of dfrtp_1, and the sigma check passes 34 of 34 gated comparisons with the same figures as run P. The grid misses of dfrtp_1 and dlxtn_1 stand in signoff/pending with their errors. ``make release`` as one command was not run.
+In the same run the direct-run constraint check passes 36 of 36 points of dfxtp_2 and 36 of 36 of dfrtp_1 under both histories, and the sigma check passes 34 of 34 gated comparisons with the same figures as run U. The grids of dfxtp_2 equal those of run U. No table of the four cells misses the 2 ps limit between grid points. The tables that the first landing wrote over it now meet it: dfrtp_1 CLK min_pulse_width fall and RESET_B min_pulse_width fall have no listed miss, removal_rising none, and dlxtn_1 setup_rising fall keeps one interval at 1.71 ps and hold_rising fall none. Six intervals of four tables of dfrtp_1 and dlxtn_1 miss the 1.5 ps working bound, by at most 1.71 ps, and stand in signoff/pending.
 
 Budget
 ------
 
-CI must end within 60 minutes on two cores. Run P, on two cores, took 2,206 s (36.8 minutes), and run Q, on eight, 1,182 s. Run S, .ci/run on a fresh clone of commit 7add428 on two cores with an empty HOME, took 2,353 s (39.2 minutes), of which characterise took 1,289 s and the signoff run 334 s. It gave the same figures and the same library as run P; that commit changed only how a configuration file is read.
-
-The characterisation of the CI sample at tt_025C_1v80 runs 4,997 measurement points in 4,351 jobs, with 23,625 transients, and takes 1,891 core-seconds in the jobs, as ``uglis report --costs`` prints from build/char/costs.json of run P.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Kind (tt_025C_1v80, run P)
-     - Points
-     - Transients
-     - Core-seconds
-     - Seconds a transient
-   * - dfxtp_2 setup and hold
-     - 4,268
-     - 21,587
-     - 1,732
-     - 0.080
-   * - dfxtp_2 min_pulse_width
-     - 44
-     - 1,313
-     - 99
-     - 0.076
-   * - dfxtp_2 clock-to-Q
-     - 205
-     - 205
-     - 56
-     - 0.275
-   * - inv_1 delay
-     - 467
-     - 507
-     - 3
-     - 0.006
-   * - capacitance and leakage
-     - 13
-     - 13
-     - 1
-     - 0.08
-
-A baseline characterisation of the same two cells on commit bf71383, before the bound checks of constraint midpoints and the pass-fail rows, ran 40,626 transients in 3,518 core-seconds and took 2,039 s on two cores (``taskset -c 0,1 make extract characterise WORKERS=2`` on a fresh clone). Its setup and hold ran 38,588 transients, 9.6 a point, where run P runs 21,587, 5.1 a point. A bound check costs three transients, the reference run and the two ends. The pass-fail search of a grid point fell from 11.2 transients to 8.4, and the grids and values of the two builds agree to 0.16 ps at every shared grid point, while index_1 of setup rise holds 11 points instead of 12. The baseline split it at 1.375 ns for a midpoint error of 1.51 ps at (1.375, 0.07125) ns, within the search's 0.1 ps resolution of the 1.5 ps bound, which the bound check of run P found inside.
-
-Each chunk of jobs also loads the models once, about 4 s, and a pass is cut into at most six chunks a worker and into chunks of at least 240 weight units, about 20 setup points. The engine costs that ``uglis benchmark`` measured in the first slice, single-threaded, are a model load of 3.6 s, an ``alter`` of 0.1 ms, an ``alterparam`` and ``reset`` of 0.07 s, a 3 ns transient of 0.29 s, a second model load in the same process of 9.4 s, and a new Monte Carlo draw by ``setseed`` and ``reset`` of 0.08 s. The LVF stage runs 200 draws at five points of each cell, and the sigma check 200 at two points of dfxtp_2 and three of inv_1, each on at most three workers and never more than the cores.
+CI must end within 60 minutes on two cores. Run W, on two cores of an otherwise idle machine, took 2,951 s (49.2 minutes), and run U, while run V kept the other six cores busy, 3,501 s. Run U's signoff run still held the direct-run fault's whole check of 36 points, which run W runs on the 18 points of the two setup tables that the fault touches. Two rows of the architecture's budget are exceeded in run W: install and unit tests by 44 s and the nominal characterisation by 349 s. The searches at reltol=3e-4 and the second history cost more than the smaller grids save.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage of .ci/run
-     - Seconds, 2 cores (run P)
-     - Seconds, 8 cores (run Q)
+     - Seconds, run P (first landing)
+     - Seconds, run U
+     - Seconds, run W
      - Budget on 2 cores in the architecture
-   * - install
-     - 5
-     - 5
-     - 6 min with the unit tests
-   * - unit tests
-     - 129
-     - 126
-     -
+   * - install and unit tests
+     - 134
+     - 224
+     - 224
+     - 3 min
    * - extract
      - 4
-     - 4
+     - 5
+     - 5
      -
    * - characterise
      - 1,176
-     - 449
-     - 15 min
+     - 1,895
+     - 1,669
+     - 22 min
    * - lvf monte carlo
      - 173
-     - 120
+     - 202
+     - 195
      - 4 min
-   * - liberty
-     - 3
-     - 4
+   * - liberty and verilog
+     - 6
+     - 9
+     - 12
      -
-   * - verilog
-     - 3
-     - 3
-     -
-   * - constraint check (dfxtp_2)
+   * - constraint check (dfxtp_2, both histories in runs U and W)
      - 124
-     - 83
-     - 7 min
+     - 250
+     - 243
+     - 5 min
    * - sigma check
      - 119
-     - 85
-     - 5 min
+     - 131
+     - 120
+     - 4 min
    * - grid report
      - 4
-     - 3
+     - 4
+     - 4
      -
-   * - monte carlo
-     - 76
-     - 55
-     - 5 min with sensitivity
-   * - sensitivity
-     - 92
-     - 65
-     -
+   * - monte carlo and sensitivity
+     - 168
+     - 209
+     - 196
+     - 4 min
    * - signoff run (five faults)
      - 295
-     - 177
-     - 5 min
+     - 566
+     - 278
+     - 8 min
    * - kit report
      - 3
-     - 3
+     - 6
+     - 5
      -
    * - total
      - 2,206
-     - 1,182
-     - 47 min
+     - 3,501
+     - 2,951
+     - 58 min
 
-Run Q ran on all eight cores at once with the characterisation's eight workers, while the Monte Carlo stages keep three. The release build is not a CI stage, and run R's times are in the Release build section.
+The characterisation's work comes from ``uglis report --costs``. The table gives it for dfxtp_2 and inv_1 from run V, whose points and transients for these two cells are those of the CI build, on six unloaded cores, beside run P of the first landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind (tt_025C_1v80)
+     - Points, run P / run V
+     - Transients, run P / run V
+     - Core-seconds, run P / run V
+     - Seconds a transient, run V
+   * - dfxtp_2 setup and hold
+     - 4,268 / 2,752
+     - 21,587 / 16,865
+     - 1,732 / 2,669
+     - 0.158
+   * - dfxtp_2 min_pulse_width
+     - 44 / 48
+     - 1,313 / 1,423
+     - 99 / 187
+     - 0.132
+   * - dfxtp_2 clock-to-Q
+     - 205 / 205
+     - 205 / 205
+     - 56 / 74
+     - 0.360
+   * - inv_1 delay
+     - 467 / 383
+     - 507 / 423
+     - 3 / 4
+     - 0.008
+   * - capacitance and leakage
+     - 13 / 13
+     - 13 / 13
+     - 1 / 1
+     - 0.1
+
+The setup and hold grids hold fewer points than in run P, because a miss at a cell's centre now splits the index whose interpolation makes it, but each transient costs twice as much: the searches run at reltol=3e-4, 1.56 times the cost of a run at 1e-3 in the accuracy probe, and the closed history's stimulus is longer. Each chunk of jobs also loads the models once, about 4 s, and a pass is cut into at most six chunks a worker and into chunks of at least 240 weight units, about 20 setup points. The engine costs that ``uglis benchmark`` measured in the first slice, single-threaded, are a model load of 3.6 s, an ``alter`` of 0.1 ms, an ``alterparam`` and ``reset`` of 0.07 s, a 3 ns transient of 0.29 s, a second model load in the same process of 9.4 s, and a new Monte Carlo draw by ``setseed`` and ``reset`` of 0.08 s. The LVF stage runs 200 draws at five points of each cell, and the sigma check 200 at two points of dfxtp_2 and three of inv_1, each on at most three workers and never more than the cores. The release build is not a CI stage, and run V's times are in the Release build section.
