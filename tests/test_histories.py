@@ -47,3 +47,22 @@ def test_the_report_sums_each_table():
 def test_a_report_without_a_table_is_refused():
     with pytest.raises(HistoryError, match="setup rise"):
         histories.report(histories.spread(results("hold", "fall", 1.4, 1.4, 0.1, 0.1)))
+
+
+@pytest.mark.parametrize("words, message", [(["--workers", "0"], "whole number"), (["--corner", ""], "list of names")])
+def test_a_bad_setting_of_the_history_report_is_one_line(capsys, words, message):
+    from uglis import cli
+
+    arguments = ["histories", "--corner", "tt_025C_1v80"] + words
+    with pytest.raises(SystemExit) as stop:
+        cli.main(arguments)
+    assert stop.value.code == 2
+    assert message in capsys.readouterr().err
+
+
+def test_the_history_report_names_a_missing_netlist_before_any_run(capsys, tmp_path):
+    from uglis import cli
+
+    assert cli.main(["--build", str(tmp_path), "histories", "--corner", "tt_025C_1v80"]) == 2
+    (line,) = capsys.readouterr().err.splitlines()
+    assert "sky130_fd_sc_hd__dfxtp_2.spice" in line and not (tmp_path / "runs").exists()
