@@ -464,7 +464,7 @@ In the same run the direct-run constraint check passes 36 of 36 points of dfxtp_
 Budget
 ------
 
-CI must end within 60 minutes on two cores. Run W, on two cores of an otherwise idle machine, took 2,951 s (49.2 minutes), and run U, while run V kept the other six cores busy, 3,501 s. Run U's signoff run still held the direct-run fault's whole check of 36 points, which run W runs on the 18 points of the two setup tables that the fault touches. Two rows of the architecture's budget are exceeded in run W: install and unit tests by 44 s and the nominal characterisation by 349 s. The searches at reltol=3e-4 and the second history cost more than the smaller grids save.
+CI must end within 60 minutes on two cores. Run W, on two cores of an otherwise idle machine, took 2,951 s (49.2 minutes), and run U, while run V kept the other six cores busy, 3,501 s. Run U's signoff run still held the direct-run fault's whole check of 36 points, which run W runs on the 18 points of the two setup tables that the fault touches. Run X, .ci/run on a fresh clone of commit 7d25222 in the same way, whose code differs from run W's only in how ``uglis histories`` reads its inputs, took 3,043 s, gave the same check results, signoff figures and reports as run W, and spent 1,690 s in the characterisation and 326 s in the signoff run. Two rows of the architecture's budget are exceeded in run W: install and unit tests by 44 s and the nominal characterisation by 349 s. The searches at reltol=3e-4 and the second history cost more than the smaller grids save.
 
 .. list-table::
    :header-rows: 1
