@@ -133,8 +133,8 @@ TESTS_APART = tests/test_engine.py tests/test_monte_carlo.py tests/test_second_s
 
 test:
 	@log=$$(mktemp); status=0; \
-	$(PYTHON) -m pytest -q $(TESTS_APART) > $$log 2>&1 & apart=$$!; \
-	$(PYTHON) -m pytest -q tests $(foreach file,$(TESTS_APART),--ignore=$(file)) || status=1; \
+	$(PYTHON) -m pytest -q --durations=10 $(TESTS_APART) > $$log 2>&1 & apart=$$!; \
+	$(PYTHON) -m pytest -q --durations=10 tests $(foreach file,$(TESTS_APART),--ignore=$(file)) || status=1; \
 	wait $$apart || status=1; \
 	echo "== $(TESTS_APART)"; cat $$log; rm -f $$log; exit $$status
 

@@ -7,11 +7,9 @@ from pathlib import Path
 from uglis.cache import Cache
 
 # each new deck loaded into one ngspice instance costs more than the one before (4.8, 11,
-# 19, 28 s for four loads of the kit models), so a worker process sources one deck and ends
-CHUNKS_PER_WORKER = 6
-# a chunk also pays one model load of about 4 s, so a small pass is cut into fewer, larger chunks
-MINIMUM_CHUNK_WEIGHT = 240
-# rough relative cost of one point, for chunking only; a search runs 6 to 30 transients,
+# 19, 28 s for four loads of the kit models), so a worker process sources one deck only
+# and a pass runs one pool a deck
+# rough relative cost of one point, for ordering only; a search runs 6 to 30 transients,
 # and a run's cost grows with its window, which the slews set
 WEIGHT = {
     "constraint": 12, "pulse": 12, "latch_constraint": 12, "open_phase": 12, "recovery": 12, "removal": 12,
@@ -27,28 +25,31 @@ def _start(run_root):
     _worker["run_folder"] = Path(run_root) / f"worker-{os.getpid()}"
 
 
-def execute_chunk(chunk):
-    from uglis.measure import MeasurementError
-    from uglis.measure.jobs import run_job
+def engine_for(job):
     from uglis.ngspice import Engine
 
-    decks = {job["deck"] for index, job in chunk}
-    if len(decks) != 1:
-        raise RuntimeError(f"a chunk holds {len(decks)} decks")
-    first = chunk[0][1]
-    engine = Engine(_worker["run_folder"])
-    engine.source(str(Path(first["deck"]).resolve()), seed=first.get("seed"), cell=first["cell"],
-                  corner=first["corner"], sample=first["sample"])
-    outcomes = []
-    for index, job in chunk:
-        start = time.monotonic()
-        try:
-            results = run_job(engine, job)
-        except MeasurementError as error:
-            outcomes.append((index, {"error": str(error)}))
-            continue
-        outcomes.append((index, {"results": results, "seconds": time.monotonic() - start}))
-    return outcomes
+    deck = str(Path(job["deck"]).resolve())
+    if _worker.get("deck") != deck:
+        if "deck" in _worker:
+            raise RuntimeError(f"a worker process that loaded {_worker['deck']} was given {deck}")
+        engine = Engine(_worker["run_folder"])
+        engine.source(deck, seed=job.get("seed"), cell=job["cell"], corner=job["corner"], sample=job["sample"])
+        _worker.update(deck=deck, engine=engine)
+    return _worker["engine"]
+
+
+def execute_job(entry):
+    from uglis.measure import MeasurementError
+    from uglis.measure.jobs import run_job
+
+    index, job = entry
+    engine = engine_for(job)
+    start = time.monotonic()
+    try:
+        results = run_job(engine, job)
+    except MeasurementError as error:
+        return index, {"error": str(error)}
+    return index, {"results": results, "seconds": time.monotonic() - start}
 
 
 def weight(job):
@@ -59,24 +60,15 @@ def weight(job):
     return total
 
 
-def chunks(jobs, indices, workers):
-    by_deck = {}
+def by_deck(jobs, indices):
+    """Pending jobs grouped by deck, the heaviest deck first and each deck's heaviest job first,
+    so that a pool does not end on one long job."""
+    groups = {}
     for index in indices:
-        by_deck.setdefault(jobs[index]["deck"], []).append(index)
-    target = max(MINIMUM_CHUNK_WEIGHT, sum(weight(jobs[index]) for index in indices) / (workers * CHUNKS_PER_WORKER))
-    result = []
-    for members in by_deck.values():
-        chunk = []
-        for index in members:
-            chunk.append((index, jobs[index]))
-            if sum(weight(job) for _, job in chunk) >= target:
-                result.append(chunk)
-                chunk = []
-        if chunk:
-            result.append(chunk)
-    # heaviest first, so the pool does not end on one long chunk
-    result.sort(key=lambda chunk: -sum(weight(job) for _, job in chunk))
-    return result
+        groups.setdefault(jobs[index]["deck"], []).append(index)
+    for members in groups.values():
+        members.sort(key=lambda index: (-weight(jobs[index]), index))
+    return sorted(groups.values(), key=lambda members: (-sum(weight(jobs[index]) for index in members), members[0]))
 
 
 class Progress:
@@ -100,12 +92,12 @@ class Progress:
 
 
 def outcomes(jobs, pending, workers, run_root):
-    """(index, outcome) of each pending job, as the pool's workers finish their chunks."""
+    """(index, outcome) of each pending job, as the pools' workers finish them."""
     context = multiprocessing.get_context("spawn")
-    with context.Pool(workers, initializer=_start, initargs=(str(Path(run_root).resolve()),),
-                      maxtasksperchild=1) as workers_pool:
-        for finished in workers_pool.imap_unordered(execute_chunk, chunks(jobs, pending, workers)):
-            yield from finished
+    for members in by_deck(jobs, pending):
+        with context.Pool(min(workers, len(members)), initializer=_start,
+                          initargs=(str(Path(run_root).resolve()),)) as workers_pool:
+            yield from workers_pool.imap_unordered(execute_job, [(index, jobs[index]) for index in members])
 
 
 def run(jobs, workers, cache_folder, run_root, label="jobs"):
