@@ -43,7 +43,7 @@ Findings of the first review
    * - 6
      - Each ngspice instance keeps every plot and deck, so memory grows.
      - high
-     - The engine saves only the measured vectors and destroys each plot after reading it. Each worker process sources one deck only, and a pass runs one pool of workers a deck (finding B1).
+     - The engine saves only the measured vectors and destroys each plot after reading it. Each worker process sources one deck only, and each deck has a pool of workers of its own, kept until the characterisation ends (finding B1).
      - tests/test_engine.py, 100 transients with flat memory.
    * - 7
      - The ring oscillator does not start below about 1.2 V.
@@ -120,7 +120,7 @@ The first build of the CI sample found the cases below. Each is entered with its
    * - B1
      - Every further deck sourced into one libngspice instance loads more slowly than the one before (4.8, 11, 19 and 28 s for four loads), so a worker that switches decks spends most of its time loading models.
      - fixed
-     - A worker process sources one deck only. A pass runs one pool of workers a deck and hands out its jobs one at a time, heaviest first by expected cost.
+     - A worker process sources one deck only. Each deck has a pool of workers of its own, kept from pass to pass, and a pass hands out its jobs one at a time, heaviest first by expected cost.
    * - B2
      - Python 3.11's ProcessPoolExecutor with max_tasks_per_child stopped handing out work once its first workers were replaced, and the characterisation hung.
      - fixed

@@ -386,7 +386,7 @@ The engine loads libngspice through ctypes. Its rules:
 * ``set num_threads=1`` is sent before the first ``source``, and each run folder holds a .spiceinit with that line, because ngspice 45 otherwise runs two OpenMP threads whatever OMP_NUM_THREADS says.
 * Stimulus and load change with ``alter``, never with ``reset``. Where a reset is needed, ``setseed`` with the draw's seed is sent first, because a reset draws the kit's mismatch again.
 * Only the measured vectors are saved, and each plot is destroyed once read.
-* Each further deck sourced into one ngspice instance loads more slowly than the last (4.8, 11, 19 and 28 s for four loads of the kit models in one process). A worker process therefore sources one deck only. Each pass runs one pool of workers a deck, the heaviest deck first, and hands out that deck's jobs one at a time, heaviest first by their expected cost, so that a pool does not end on one long job.
+* Each further deck sourced into one ngspice instance loads more slowly than the last (4.8, 11, 19 and 28 s for four loads of the kit models in one process). A worker process therefore sources one deck only. Each deck has a pool of workers of its own, kept from pass to pass until the characterisation ends, so that each worker loads its deck once a build. A pass runs the decks one after another, the heaviest first, and hands out each deck's jobs one at a time, heaviest first by their expected cost, so that a pool does not end on one long job.
 * Every line ngspice writes to its error stream is read. An error, a convergence failure, a device line that ngspice drops, or a transient that stops short raises an exception that names the cell, corner, sample and point. No value is substituted.
 
 The cache key of a job is the SHA-256 of the rendered deck, the content of every model file it includes, the ngspice version, the measurement settings, the job's points, and the content of the engine, bench, kit reader, cell list, measurement code and deck templates. A corrected measurement therefore never reads an old result.
@@ -884,4 +884,4 @@ The characterisation's work comes from ``uglis report --costs``. The table gives
      - 1 / 1
      - 0.1
 
-The setup and hold grids hold fewer points than in run P, because a miss at a cell's centre now splits the index whose interpolation makes it, but each transient costs twice as much: the searches run at reltol=3e-4, 1.56 times the cost of a run at 1e-3 in the accuracy probe, and the closed history's stimulus is longer. Each worker process of a pass loads one deck's models once, about 4 s. The engine costs that ``uglis benchmark`` measured in the first slice, single-threaded, are a model load of 3.6 s, an ``alter`` of 0.1 ms, an ``alterparam`` and ``reset`` of 0.07 s, a 3 ns transient of 0.29 s, a second model load in the same process of 9.4 s, and a new Monte Carlo draw by ``setseed`` and ``reset`` of 0.08 s. The LVF stage runs 200 draws at five points of each cell, and the sigma check 200 at two points of dfxtp_2 and three of inv_1, each on at most three workers and never more than the cores. The release build is not a CI stage, and run V's times are in the Release build section.
+The setup and hold grids hold fewer points than in run P, because a miss at a cell's centre now splits the index whose interpolation makes it, but each transient costs twice as much: the searches run at reltol=3e-4, 1.56 times the cost of a run at 1e-3 in the accuracy probe, and the closed history's stimulus is longer. Each worker process loads its deck's models once a build, about 4 s. The engine costs that ``uglis benchmark`` measured in the first slice, single-threaded, are a model load of 3.6 s, an ``alter`` of 0.1 ms, an ``alterparam`` and ``reset`` of 0.07 s, a 3 ns transient of 0.29 s, a second model load in the same process of 9.4 s, and a new Monte Carlo draw by ``setseed`` and ``reset`` of 0.08 s. The LVF stage runs 200 draws at five points of each cell, and the sigma check 200 at two points of dfxtp_2 and three of inv_1, each on at most three workers and never more than the cores. The release build is not a CI stage, and run V's times are in the Release build section.

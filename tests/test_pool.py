@@ -55,7 +55,7 @@ def test_two_jobs_that_differ_only_in_their_history_have_two_cache_entries(tmp_p
 
 
 @pytest.mark.simulation
-def test_two_decks_on_two_workers_measure_as_one_worker_does(tmp_path):
+def test_two_decks_on_two_workers_measure_as_one_kept_worker_does(tmp_path):
     from uglis import bench, characterise, config, kit
 
     root = Path(__file__).resolve().parent.parent
@@ -71,7 +71,11 @@ def test_two_decks_on_two_workers_measure_as_one_worker_does(tmp_path):
     flop = characterise.job(decks["sky130_fd_sc_hd__dfxtp_2"], header, corner, "leakage",
                             [{"levels": {"CLK": 0, "D": 1, "Q": 1}}])
     together = pool.run([dict(inverter[0]), dict(flop), dict(inverter[1])], 2, tmp_path / "together", tmp_path / "runs")
-    alone = pool.run([dict(inverter[1]), dict(inverter[0])], 1, tmp_path / "alone", tmp_path / "runs")
+    alone = pool.run([dict(inverter[1]), dict(inverter[0])], 1, tmp_path / "alone", tmp_path / "alone_runs")
+    again = pool.run([dict(inverter[0])], 1, tmp_path / "again", tmp_path / "alone_runs")
+    pool.close()
+    assert again[0] == alone[1]
+    assert len(list((tmp_path / "alone_runs").iterdir())) == 1
     assert [result[0]["leakage"] for result in (together[0], together[2])] == \
         [result[0]["leakage"] for result in (alone[1], alone[0])]
     assert together[0][0]["leakage"] != together[2][0]["leakage"]

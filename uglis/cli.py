@@ -130,15 +130,18 @@ def command_bench(arguments):
 
 
 def command_characterise(arguments):
-    from uglis import characterise
+    from uglis import characterise, pool
 
     kit_name, corners, cells = corners_of(arguments.corners, arguments.config)
     cells = cells_of(arguments.cells, cells, kit_name)
     check_kit(kit_name, corners, cells)
     start = time.monotonic()
     work = characterise.Characterisation(cells, corners, arguments.build, arguments.workers, kit_name)
-    work.run()
-    static = work.static()
+    try:
+        work.run()
+        static = work.static()
+    finally:
+        pool.close()
     for path in work.write(static):
         print(f"wrote {path}")
     print(f"characterised in {time.monotonic() - start:.0f} s")

@@ -1,3 +1,4 @@
+import atexit
 import multiprocessing
 import os
 import sys
@@ -8,7 +9,7 @@ from uglis.cache import Cache
 
 # each new deck loaded into one ngspice instance costs more than the one before (4.8, 11,
 # 19, 28 s for four loads of the kit models), so a worker process sources one deck only
-# and a pass runs one pool a deck
+# and each deck has a pool of its own
 # rough relative cost of one point, for ordering only; a search runs 6 to 30 transients,
 # and a run's cost grows with its window, which the slews set
 WEIGHT = {
@@ -16,6 +17,7 @@ WEIGHT = {
     "clear_pulse": 12, "preset_pulse": 12,
 }
 _worker = {}
+_pools = {}
 costs = []
 
 
@@ -91,13 +93,27 @@ class Progress:
         print(f"{self.label}: {self.done}/{self.total} jobs, about {left:.0f} s left", file=self.stream, flush=True)
 
 
+def pool_for(deck, workers, run_root):
+    """The pool of one deck, kept for the later passes, so that each of its workers loads the deck once a build."""
+    key = (deck, workers, str(Path(run_root).resolve()))
+    if key not in _pools:
+        context = multiprocessing.get_context("spawn")
+        _pools[key] = context.Pool(workers, initializer=_start, initargs=(key[2],))
+    return _pools[key]
+
+
+def close():
+    while _pools:
+        _, workers_pool = _pools.popitem()
+        workers_pool.close()
+        workers_pool.join()
+
+
 def outcomes(jobs, pending, workers, run_root):
     """(index, outcome) of each pending job, as the pools' workers finish them."""
-    context = multiprocessing.get_context("spawn")
     for members in by_deck(jobs, pending):
-        with context.Pool(min(workers, len(members)), initializer=_start,
-                          initargs=(str(Path(run_root).resolve()),)) as workers_pool:
-            yield from workers_pool.imap_unordered(execute_job, [(index, jobs[index]) for index in members])
+        workers_pool = pool_for(jobs[members[0]]["deck"], workers, run_root)
+        yield from workers_pool.imap_unordered(execute_job, [(index, jobs[index]) for index in members])
 
 
 def run(jobs, workers, cache_folder, run_root, label="jobs"):
@@ -134,3 +150,6 @@ def run(jobs, workers, cache_folder, run_root, label="jobs"):
 
         raise MeasurementError("measurement failed:\n" + "\n".join(errors))
     return results
+
+
+atexit.register(close)
