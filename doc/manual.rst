@@ -718,7 +718,7 @@ A one-off probe measured the delay tables of the three new cells at the kit's 7 
      - 13.98%
      - 6.14%
 
-The rise transition of Q_N lies 22.30% to 23.24% from the kit's at every point of the grid, at every load and clock transition. The probe held the other output of sdfxbp_1 at 0.5 fF, and the kit's Liberty does not state the load it held there.
+The rise transition of Q_N lies 22.30% to 23.24% from the kit's at every point of the grid, at every load and clock transition. The probe held the other output of sdfxbp_1 at 0.5 fF, and the kit's Liberty does not state the load it held there. In the extracted netlist Q and Q_N are driven by inverters of the same size, a pfet_01v8_hvt of 1 um (X21 and X19) and an nfet_01v8 of 0.65 um (X6 and X7). The kit's own tables do not treat them alike. Between their two largest loads, its rise transition grows by 9.386 ns/pF on Q and by 8.615 ns/pF on Q_N, 8.2% less, and its cell_rise by 6.528 and 5.993 ns/pF, also 8.2% less, averaged over the seven clock transitions. The fall tables differ by 3.9% and 4.8%.
 
 Release build
 -------------
