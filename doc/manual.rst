@@ -636,12 +636,12 @@ These rules come from the design review (doc/design_review.rst) and bind the par
 Results of the CI build
 -----------------------
 
-The runs below give the figures of this release. Run AA is .ci/run on a fresh clone of commit 4f44008 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, with the machine otherwise idle but for a one-core probe in its first eight minutes. It ended with exit status 0 after 3,725 s, SIGNOFF OPEN. Run Z is the same on commit 1ca7b11 while run Y used the other six cores, 4,163 s, exit status 0. Both gave the signoff results, check results and reports of the tables below, which runs U and W gave first: runs U, W, Z and AA build the same library, models, grids and reports of dfxtp_2 and inv_1, and those equal the committed lib/, verilog/ and doc/ files. doc/kit_errors.txt and doc/kit_errors.png are run Z's kit report, with each cell's error per arc class. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
+The runs below give the figures of this release. Run AA is .ci/run on a fresh clone of commit 4f44008 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, with the machine otherwise idle but for a one-core probe in its first eight minutes. It ended with exit status 0 after 3,725 s, SIGNOFF OPEN. Run Z is the same on commit 1ca7b11 while run Y used the other six cores, 4,163 s, exit status 0. Run AD is the same on commit 68e1846, whose characterisation keeps a pool of workers a deck, while the release run AC used the other six cores, 3,009 s, exit status 0. All three gave the signoff results, check results and reports of the tables below, which runs U and W gave first: runs U, W, Z, AA and AD build the same library, models, grids and reports of dfxtp_2 and inv_1, and those equal the committed lib/, verilog/ and doc/ files. doc/kit_errors.txt and doc/kit_errors.png are run Z's kit report, with each cell's error per arc class. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check of signoff (runs U, W, Z and AA)
+   * - Check of signoff (runs U, W, Z, AA and AD)
      - Result
    * - lock
      - not applicable in a clone, which has no ../shared/lock; ``signoff lock`` passes in the project's tree
@@ -665,10 +665,10 @@ The runs below give the figures of this release. Run AA is .ci/run on a fresh cl
 .. list-table::
    :header-rows: 1
 
-   * - Own check or report (runs U, W, Z and AA)
+   * - Own check or report (runs U, W, Z, AA and AD)
      - Result
    * - unit tests
-     - run AA: 1,178 passed, 16 expected failures, each named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``, ``plan:doc:architecture-device-names``); run U: 932 passed, 2 expected failures
+     - run AD: 1,180 passed, 16 expected failures; run AA: 1,178 passed, 16 expected failures, each named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``, ``plan:doc:architecture-device-names``); run U: 932 passed, 2 expected failures
    * - direct-run constraint check, dfxtp_2, both histories
      - 36 of 36 points pass at 2 ps either side of the written value
    * - sigma check, dfxtp_2 and inv_1
@@ -764,7 +764,9 @@ In the same run the direct-run constraint check passes 36 of 36 points of dfxtp_
 Budget
 ------
 
-CI must end within 60 minutes on two cores, and run AA, on two cores of an otherwise idle machine, took 3,725 s (62.1 minutes), over that bound. signoff/pending keeps it. Its unit tests take 265 s, up from 218 s in run W, although they now run in two pytest processes side by side, because the new cells added single-point simulations of the direct-run check and of the preset delay. Its characterisation took 2,141 s, against 1,669 s in run W and 1,690 s in run X for the same jobs. The grids, the library and every report of run AA equal run W's, so it ran the same searches. A one-off timing of eleven dfxtp_2 figures on one core each, with the code of run X and with that of run AA side by side on the same machine, took 25.6 s and 24.9 s and gave identical figures. The new code is therefore not slower per job, and the longer characterisation is not explained. Run Z, with run Y on the other six cores, took 4,163 s.
+CI must end within 60 minutes on two cores. Run AD, .ci/run on a fresh clone of commit 68e1846 with an empty HOME, pinned to cores 0 and 1 with ``taskset -c 0,1`` while the release run AC used the other six, took 3,009 s (50.2 minutes) and ended with exit status 0, SIGNOFF OPEN. Its characterisation took 1,598 s against 2,141 s in run AA, for the same 18,929 transients, because each worker now loads its deck once a build instead of once a chunk of jobs (section Bench and engine). Its job records (build/char/costs.json) hold 3,153 core-seconds of jobs, so the two workers lost 21 s to loads and waits, where run AA's lost 500 s. Its unit tests took 176 s, with the two pytest processes at 176 s and 169 s side by side.
+
+Run AA's longer stages came from the machine. Its job records hold the same transients as those of run X, which took 2,674 core-seconds in run X and 3,283 in run AA, 23% more for every kind of job, inv_1's delay searches included. Its LVF, sigma check and report stages, whose code had not changed since run W, took 22% to 37% longer than run W's.
 
 .. list-table::
    :header-rows: 1
@@ -774,78 +776,91 @@ CI must end within 60 minutes on two cores, and run AA, on two cores of an other
      - Seconds, run U
      - Seconds, run W
      - Seconds, run AA
+     - Seconds, run AD
      - Budget on 2 cores in the architecture
    * - install and unit tests
      - 134
      - 224
      - 224
      - 273
+     - 183
      - 3 min
    * - extract
      - 4
      - 5
      - 5
      - 7
+     - 5
      -
    * - characterise
      - 1,176
      - 1,895
      - 1,669
      - 2,141
+     - 1,598
      - 22 min
    * - lvf monte carlo
      - 173
      - 202
      - 195
      - 262
+     - 210
      - 4 min
    * - liberty and verilog
      - 6
      - 9
      - 12
      - 10
+     - 11
      -
    * - constraint check (dfxtp_2, both histories from run U on)
      - 124
      - 250
      - 243
      - 277
+     - 250
      - 5 min
    * - sigma check
      - 119
      - 131
      - 120
      - 164
+     - 132
      - 4 min
    * - grid report
      - 4
      - 4
      - 4
      - 4
+     - 5
      -
    * - monte carlo and sensitivity
      - 168
      - 209
      - 196
      - 239
+     - 271
      - 4 min
    * - signoff run (five faults)
      - 295
      - 566
      - 278
      - 343
+     - 338
      - 8 min
    * - kit report
      - 3
      - 6
      - 5
      - 5
+     - 6
      -
    * - total
      - 2,206
      - 3,501
      - 2,951
      - 3,725
+     - 3,009
      - 58 min
 
 The characterisation's work comes from ``uglis report --costs``. The table gives it for dfxtp_2 and inv_1 from run V, whose points and transients for these two cells are those of the CI build, on six unloaded cores, beside run P of the first landing.
