@@ -668,7 +668,7 @@ The runs below give the figures of this release. Run AA is .ci/run on a fresh cl
    * - Own check or report (runs U, W, Z, AA and AD)
      - Result
    * - unit tests
-     - run AD: 1,180 passed, 16 expected failures; run AA: 1,178 passed, 16 expected failures, each named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``, ``plan:doc:architecture-device-names``); run U: 932 passed, 2 expected failures
+     - run AD: 1,180 passed and run AA: 1,178 passed, with 16 expected failures each, every one named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``, ``plan:doc:architecture-device-names``); run U: 932 passed, 2 expected failures
    * - direct-run constraint check, dfxtp_2, both histories
      - 36 of 36 points pass at 2 ps either side of the written value
    * - sigma check, dfxtp_2 and inv_1
