@@ -343,3 +343,9 @@ The review after the first landing brought the cases C1, C4, C5 and C8 to C11. C
      - medium
      - The CLI prints the kit's error on one line with status 2, and checks the kit files before any run.
      - tests/test_bad_input.py, PDK_ROOT unset, a PDK_ROOT without the kit, and each kit file missing or damaged.
+
+   * - C12
+     - In release run AC the midpoint checks of edfxtp_1 DE hold rise missed by 12.7 to 13.2 ps at 21 of 25 midpoints checked past the cap, and the table grew to 31 by 28 points without meeting the bound. A one-off probe found the measured figure smooth, but under setting stored1_d0 the open history 12.4 to 13.0 ps worse than the closed one, while a midpoint check runs the closed history alone.
+     - high
+     - Open. The midpoint check must run the history and setting that the neighbouring grid points hold.
+     - Rows ``plan:grid:histories`` and ``plan:release``.
