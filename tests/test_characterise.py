@@ -530,14 +530,11 @@ def test_completion_runs_full_searches_at_bounded_grid_points_from_their_bracket
     assert point["passfail"] is False and "within" not in point
 
 
-def test_completion_searches_a_grid_point_of_the_primary_history_under_every_history():
+def test_completion_keeps_a_midpoint_searched_in_full_under_every_history():
     group = constraint_group(index_1=[0.01, 0.255, 0.5, 1.5])
     fill(group, {"rise_constraint": plane(0.05)})
-    group.measured[(0.255, 0.5)] = {"pushout": 0.0625, "reference": 0.3, "pushout_steps": 6}
-    made = completion(group)
-    assert [request[5] for request in made] == [[(group, (0.255, 0.5))]]
-    (point,) = made[0][4]
-    assert point["centre"] == pytest.approx(0.0625) and "within" not in point
+    group.measured[(0.255, 0.5)] = {"pushout": 0.0625, "reference": 0.3, "pushout_steps": 6, **histories(0.0625)}
+    assert completion(group) == []
 
 
 def test_completion_of_a_full_grid_runs_nothing():
@@ -708,3 +705,30 @@ def test_the_record_keeps_the_setting_beside_the_history(tmp_path):
     assert (first["setting"]["index_1"], first["setting"]["index_2"]) == (SLEWS, SLEWS)
     assert first["history"]["values"] == [["open"] * 3] * 3
     assert "setting" not in second and "history" in second
+
+
+def held(group, labels):
+    for (x, y), label in zip(group.grid_points(), labels):
+        history = label.split()[-1]
+        group.measured[(x, y)] = {"pushout": x + 2 * y, "history": history, "histories": {}}
+        if " " in label:
+            group.measured[(x, y)]["setting"] = label.split()[0]
+
+
+@pytest.mark.parametrize("order", [("open", "closed"), ("closed", "open")])
+def test_a_midpoint_runs_first_the_variant_that_holds_most_grid_points_around_it(order):
+    group = constraint_group()
+    many, few = order
+    # the cell of (0.25, 0.25) has three corners held by one history and one by the other
+    held(group, [many, many, few, many, few, few, few, few, few])
+    (request,) = requests(group, [(0.25, 0.25)])
+    assert request[4][0]["within"] is True and request[4][0]["first"] == [many, few]
+    (request,) = requests(group, [(0.25, 0.01)])
+    assert request[4][0]["first"] == [many]
+
+
+def test_a_midpoint_of_a_scan_table_names_setting_and_history():
+    group = constraint_group()
+    held(group, ["d1_scd0 open"] * 2 + ["d0_scd1 closed"] * 7)
+    (request,) = requests(group, [(0.25, 0.25)])
+    assert request[4][0]["first"] == ["d0_scd1 closed", "d1_scd0 open"]

@@ -143,16 +143,81 @@ def test_a_data_enable_hold_holds_the_worse_setting_even_when_negative(monkeypat
     assert result["passfail"] == pytest.approx(max(first, second) * 1e9, abs=0.1e-3)
 
 
+def midpoint(cell=SCAN, pin="SCE", centre=34e-12, first=(), check="setup", edge="rise"):
+    return flop.within_variants(session_of(cell), check, edge, 0.01, 0.01, 0.0005, 10.0, centre, 1.5e-12,
+                                flop.HISTORIES, pin, first)
+
+
 @pytest.mark.parametrize("first, second", [(50e-12, 50.5e-12), (50.5e-12, 50e-12), (50e-12, 90e-12), (90e-12, 50e-12)])
 def test_a_midpoint_check_bounds_the_worse_setting(monkeypatch, first, second):
     made_up_settings(monkeypatch, limits_of(first, second))
-    found = flop.within_settings(session_of(SCAN), "setup", "rise", 0.01, 0.01, 0.0005, 10.0, 34e-12, 1.5e-12, "SCE")
+    found = midpoint()
     worst = max(first, second) * 1e9 - 16e-3
     if "within" in found:
         low, high = found["within"]
         assert low < worst <= high
     else:
         assert found["pushout"] == pytest.approx(worst, abs=0.1e-3)
+
+
+def history_limits(closed, open_):
+    return {("", "closed"): closed, ("", "open"): open_}
+
+
+@pytest.mark.parametrize("closed, open_, worse", [(20e-12, 33e-12, "open"), (33e-12, 20e-12, "closed")],
+                         ids=["open worse", "closed worse"])
+def test_a_midpoint_check_finds_the_worse_history(monkeypatch, closed, open_, worse):
+    # run AC: the open history lay 13 ps above the closed one, which the old check ran alone and read 13 ps low
+    made_up_settings(monkeypatch, {(None, history): limit for (_, history), limit in history_limits(closed, open_).items()})
+    monkeypatch.setattr(cells, "settings_of", lambda cell, pin: (cells.Setting(None, {}),))
+    found = midpoint(cells.cell("dfxtp_2"), "D", centre=20e-12)
+    assert "within" not in found and found["history"] == worse
+    assert found["pushout"] == pytest.approx(33e-3 - 16e-3, abs=0.1e-3)
+
+
+def test_a_midpoint_within_the_worse_history_passes_though_the_other_passes_below(monkeypatch):
+    # design review 34: a benign variant passing outside the bracket does not make the midpoint a miss
+    made_up_settings(monkeypatch, {(None, "closed"): 20e-12 + 16e-12, (None, "open"): 34e-12 + 16e-12})
+    monkeypatch.setattr(cells, "settings_of", lambda cell, pin: (cells.Setting(None, {}),))
+    found = midpoint(cells.cell("dfxtp_2"), "D", centre=34e-12)
+    assert found["within"] == [pytest.approx(32.5e-3), pytest.approx(35.5e-3)]
+
+
+@pytest.mark.parametrize("held", ["closed", "open"])
+def test_the_lower_end_runs_the_held_variant_first_and_stops_at_its_failure(monkeypatch, held):
+    limits = {(None, "closed"): 34e-12 + 16e-12, (None, "open"): 34e-12 + 16e-12}
+    made_up_settings(monkeypatch, limits)
+    monkeypatch.setattr(cells, "settings_of", lambda cell, pin: (cells.Setting(None, {}),))
+    calls = []
+    outcome = flop.Constraint.outcome
+    monkeypatch.setattr(flop.Constraint, "outcome",
+                        lambda self, offset: calls.append((self.history, offset)) or outcome(self, offset))
+    found = midpoint(cells.cell("dfxtp_2"), "D", centre=34e-12, first=(held,))
+    assert "within" in found and found["pushout_steps"] == 5
+    # a reference and the upper end for each history, then the lower end under the held history alone
+    assert [history for history, _ in calls] == [held, held, *([h for h in flop.HISTORIES if h != held] * 2), held]
+    assert calls[-1][1] == pytest.approx(32.5e-12)
+
+
+def test_a_midpoint_with_every_variant_below_is_searched_in_full(monkeypatch):
+    made_up_settings(monkeypatch, limits_of(20e-12, 10e-12))
+    found = midpoint()
+    assert found["setting"] == "d0_scd1" and found["pushout"] == pytest.approx(4e-3, abs=0.1e-3)
+    assert set(found["histories"]) == {"d0_scd1 closed", "d0_scd1 open", "d1_scd0 closed", "d1_scd0 open"}
+
+
+@pytest.mark.parametrize("first, second", [(-120e-12, -90e-12), (-90e-12, -120e-12)], ids=["second worse", "first worse"])
+def test_a_pass_fail_midpoint_bounds_the_worse_setting(monkeypatch, first, second):
+    made_up_settings(monkeypatch, limits_of(first, second, "DE", ENABLE))
+    found = midpoint(ENABLE, "DE", centre=max(first, second) - 0.5e-12, check="hold")
+    low, high = found["within"]
+    assert low < max(first, second) * 1e9 <= high and "pushout_steps" not in found
+
+
+def test_a_midpoint_naming_an_unknown_variant_fails_by_name(monkeypatch):
+    made_up_settings(monkeypatch, limits_of(50e-12, 50e-12))
+    with pytest.raises(MeasurementError, match="no variant nosetting closed"):
+        midpoint(first=("nosetting closed",))
 
 
 def test_a_job_names_an_unknown_setting():
@@ -202,24 +267,6 @@ def test_every_constraint_stimulus_builds_at_the_ends_of_the_index(name):
                                                           setting=setting)
                                 measure.session.engine.high = measure.q_before
                                 measure.simulate(offset)
-
-
-@pytest.mark.parametrize("first, second", [(50.2e-12, -90e-12), (-90e-12, 50.2e-12)], ids=["first near", "second near"])
-def test_a_midpoint_check_runs_only_the_ends_of_a_setting_far_below_the_bracket(monkeypatch, first, second):
-    made_up_settings(monkeypatch, limits_of(first, second))
-    calls = []
-    outcome = flop.Constraint.outcome
-    monkeypatch.setattr(flop.Constraint, "outcome", lambda self, offset: calls.append(self.setting.name) or outcome(self, offset))
-    found = flop.within_settings(session_of(SCAN), "setup", "rise", 0.01, 0.01, 0.0005, 10.0, 34e-12, 1.5e-12, "SCE")
-    low, high = found["within"]
-    assert low < max(first, second) * 1e9 - 16e-3 <= high
-    assert calls.count("d0_scd1") == calls.count("d1_scd0") == 3
-
-
-def test_a_midpoint_check_with_every_setting_below_searches_them_all(monkeypatch):
-    made_up_settings(monkeypatch, limits_of(20e-12, 10e-12))
-    found = flop.within_settings(session_of(SCAN), "setup", "rise", 0.01, 0.01, 0.0005, 10.0, 34e-12, 1.5e-12, "SCE")
-    assert found["setting"] == "d0_scd1" and found["pushout"] == pytest.approx(4e-3, abs=0.1e-3)
 
 
 @pytest.mark.parametrize("first, second", [(-300e-12, 400e-12), (400e-12, -300e-12)], ids=["second far above", "first far above"])

@@ -220,9 +220,24 @@ def control_plan(cell, corner, kit_):
     return groups
 
 
-def primary_only(group, result):
-    """A flip-flop constraint at a grid point searched under its primary history alone, as a midpoint is."""
-    return group.kind == "constraint" and "histories" not in result
+def held_variants(group, x, y):
+    """Labels of the setting and history that the grid points around a point hold, the most frequent first."""
+    def around(value, index):
+        if value is None or value in index:
+            return [value]
+        below = [entry for entry in index if entry < value]
+        above = [entry for entry in index if entry > value]
+        return ([max(below)] if below else []) + ([min(above)] if above else [])
+
+    counts = {}
+    for a in around(x, group.index_1):
+        for b in around(y, group.index_2):
+            result = group.measured.get((a, b))
+            if not result or "history" not in result:
+                continue
+            label = f"{result['setting']} {result['history']}" if result.get("setting") else result["history"]
+            counts[label] = counts.get(label, 0) + 1
+    return sorted(counts, key=lambda label: (-counts[label], label))
 
 
 def point_miss(group, name, point):
@@ -400,6 +415,8 @@ class Characterisation:
                         if group.kind in WITHIN and (x, y) not in group.grid_points():
                             point["half_width"] = within_half_width(group)
                             point["within"] = True
+                            if group.kind == "constraint":
+                                point["first"] = held_variants(group, x, y)
                     requests.append((deck, header_text, corner, group.kind, [point], [(group, (x, y))]))
         return requests
 
@@ -409,15 +426,13 @@ class Characterisation:
         for cell, corner, header, header_text, deck, group in self.all_groups():
             for x, y in group.grid_points():
                 result = group.measured.get((x, y))
-                if result is not None and "within" not in result and not primary_only(group, result):
+                if result is not None and "within" not in result:
                     continue
                 point = measurement_point(group, x, y)
                 if result is None:
                     point["centre"] = self.estimate(group, x, y)
-                elif "within" in result:
-                    point["centre"] = middle(*result["within"])
                 else:
-                    point["centre"] = value_of(group, result, group.tables[0])
+                    point["centre"] = middle(*result["within"])
                 point["half_width"] = CHECK_HALF_WIDTH
                 point["passfail"] = False
                 requests.append((deck, header_text, corner, group.kind, [point], [(group, (x, y))]))

@@ -327,29 +327,6 @@ class Constraint:
             result.update(self.measure_passfail(pushout.value))
         return result
 
-    def side(self, centre, half_width):
-        """Where this variant's figure lies against a midpoint check's bracket, "above", "within" or "below", from the
-        runs at its two ends, and the count of runs."""
-        where = self.session.where(self.point)
-        runs = 0
-        if self.transition:
-            captured, reference = self.outcome(self.large_offset(centre))
-            if not captured:
-                raise MeasurementError(f"Q is wrong at a large offset ({where})")
-            runs = 1
-
-            def passes(offset):
-                ok, value = self.outcome(offset)
-                return ok and value <= self.pushout * reference
-        else:
-            def passes(offset):
-                return self.outcome(offset)[0]
-        if not passes(centre + half_width):
-            return "above", runs + 1
-        if passes(centre - half_width):
-            return "below", runs + 2
-        return "within", runs + 2
-
     def confirm(self, figure):
         """This variant's figure where it exceeds `figure` (s), else the bound that it lies at or below."""
         where = self.session.where(self.point)
@@ -438,9 +415,6 @@ def worse_of_histories(session, kind, edge, related_slew, constrained_slew, load
     variants = [(setting, history) for setting in settings for history in (primary,) + tuple(
         history for history in histories if history != primary)]
 
-    def label(setting, history):
-        return f"{setting.name} {history}" if setting.name else history
-
     def measure_of(setting, history):
         return Constraint(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, history, pin, setting)
 
@@ -449,31 +423,39 @@ def worse_of_histories(session, kind, edge, related_slew, constrained_slew, load
     steps_key = f"{key}_steps"
     found = first.measure(centre, half_width, passfail=False)
     worst = variants[0]
-    figures = {label(*worst): found}
+    figures = {variant_label(*worst): found}
     steps = found[steps_key]
     for setting, history in variants[1:]:
         other = measure_of(setting, history)
         if other.transition != first.transition:
             raise MeasurementError(f"{cell.name}: settings of {pin} {kind} {edge} differ in whether Q moves")
-        figure = other.confirm(figures[label(*worst)][key] * 1e-9)
-        figures[label(setting, history)] = figure
+        figure = other.confirm(figures[variant_label(*worst)][key] * 1e-9)
+        figures[variant_label(setting, history)] = figure
         steps += figure[steps_key]
         if key in figure:
             worst = (setting, history)
-    result = {key: figures[label(*worst)][key], steps_key: steps, "history": worst[1], "histories": figures}
+    result = {key: figures[variant_label(*worst)][key], steps_key: steps, "history": worst[1], "histories": figures}
     if len(settings) > 1 or settings[0].name:
         result["setting"] = worst[0].name
     if first.transition:
-        result["reference"] = figures[label(*worst)]["reference"]
+        result["reference"] = figures[variant_label(*worst)]["reference"]
         if passfail:
             result.update(measure_of(*worst).measure_passfail(result["pushout"] * 1e-9))
     return result
 
 
-def within_settings(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, centre, half_width,
-                    pin=None, settings=None):
-    """A midpoint check under the primary history of each setting: the bound of the worst where every one lies in the
-    bracket, else the greatest figure found outside it."""
+def variant_label(setting, history):
+    return f"{setting.name} {history}" if setting.name else history
+
+
+def within_variants(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, centre, half_width,
+                    histories=HISTORIES, pin=None, first=(), settings=None):
+    """A midpoint check by the rule of the grid points beside it, which hold the worse of every setting and history.
+
+    The upper end of the bracket must pass under every variant and the lower end must fail under at least one; then the
+    worst lies in the bracket. The variants named in `first`, those that hold the neighbouring grid points, run
+    first, and each end stops at its first failure. Where the worst lies outside the bracket it is searched in full.
+    """
     cell = session.cell
     pin = pin or cell.data
     if settings is None:
@@ -481,30 +463,46 @@ def within_settings(session, kind, edge, related_slew, constrained_slew, load, p
             settings = cells.settings_of(cell, pin)
         except KeyError as error:
             raise MeasurementError(str(error.args[0])) from None
-    if len(settings) == 1:
-        measure = Constraint(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, PRIMARY, pin,
-                             settings[0])
-        return measure.measure(centre, half_width, False, True)
-
-    # a setting whose figure lies below the bracket cannot be the worst while another reaches it, so it is not searched
-    sides = []
+    if PRIMARY not in histories or any(history not in HISTORIES for history in histories):
+        raise MeasurementError(f"histories {', '.join(histories)} do not hold the primary {PRIMARY} of {kind}")
+    ordered = (PRIMARY,) + tuple(history for history in histories if history != PRIMARY)
+    variants = {variant_label(setting, history): (setting, history) for setting in settings for history in ordered}
+    unknown = [label for label in first if label not in variants]
+    if unknown:
+        raise MeasurementError(f"{cell.name}: {pin} has no variant {', '.join(unknown)}")
+    labels = list(dict.fromkeys(list(first) + list(variants)))
+    measures = {label: Constraint(session, kind, edge, related_slew, constrained_slew, load, pushout_pct,
+                                  variants[label][1], pin, variants[label][0]) for label in labels}
+    transition = measures[labels[0]].transition
+    if any(measure.transition != transition for measure in measures.values()):
+        raise MeasurementError(f"{cell.name}: settings of {pin} {kind} {edge} differ in whether Q moves")
+    key = "pushout" if transition else "passfail"
+    where = session.where(measures[labels[0]].point)
+    references = {}
     steps = 0
-    for setting in settings:
-        measure = Constraint(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, PRIMARY, pin,
-                             setting)
-        side, runs = measure.side(centre, half_width)
-        sides.append((setting, measure, side))
-        steps += runs
-    key = "pushout" if sides[0][1].transition else "passfail"
-    searched = [(setting, measure) for setting, measure, side in sides if side == "above"]
-    if not searched and any(side == "within" for _, _, side in sides):
+
+    def passes(label, offset):
+        nonlocal steps
+        measure = measures[label]
+        if not transition:
+            steps += 1
+            return measure.outcome(offset)[0]
+        if label not in references:
+            steps += 1
+            captured, references[label] = measure.outcome(measure.large_offset(centre))
+            if not captured:
+                raise MeasurementError(f"Q is wrong at a large offset ({where})")
+        steps += 1
+        captured, delay = measure.outcome(offset)
+        return captured and delay <= measure.pushout * references[label]
+
+    inside = all(passes(label, centre + half_width) for label in labels)
+    if inside and any(not passes(label, centre - half_width) for label in labels):
         return {"within": [(centre - half_width) * 1e9, (centre + half_width) * 1e9], f"{key}_steps": steps}
-    if not searched:
-        searched = [(setting, measure) for setting, measure, _ in sides]
-    results = [(setting, measure.measure(centre, half_width, False)) for setting, measure in searched]
-    steps += sum(result[f"{key}_steps"] for _, result in results)
-    setting, result = max(results, key=lambda item: item[1][key])
-    return {**result, f"{key}_steps": steps, "setting": setting.name}
+    result = worse_of_histories(session, kind, edge, related_slew, constrained_slew, load, pushout_pct, centre,
+                                half_width, False, histories, pin, settings)
+    result[f"{key}_steps"] += steps
+    return result
 
 
 class PulseWidth:

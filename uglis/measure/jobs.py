@@ -69,8 +69,8 @@ def run_job(engine, job):
                 result = measure.measure_passfail(point["pushout"] * 1e-9, margin)
                 margin = (point["pushout"] - result["passfail"]) * 1e-9
             elif point.get("within", False):
-                # a midpoint's bound is checked under the primary history alone, and under every setting
-                result = flop.within_settings(*arguments, centre * 1e-9, half_width, pin)
+                result = flop.within_variants(*arguments, centre * 1e-9, half_width, tuple(point["histories"]), pin,
+                                              tuple(point.get("first", ())))
             else:
                 result = flop.worse_of_histories(*arguments, centre * 1e-9, half_width, point.get("passfail", True),
                                                  tuple(point["histories"]), pin)
