@@ -138,8 +138,10 @@ test:
 	wait $$apart || status=1; \
 	echo "== $(TESTS_APART)"; cat $$log; rm -f $$log; exit $$status
 
+REPEATS ?= 3
+
 benchmark: $(EXTRACTED)
-	$(UGLIS) benchmark
+	$(UGLIS) benchmark --repeats $(REPEATS)
 
 clean:
 	rm -rf build

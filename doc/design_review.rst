@@ -273,6 +273,31 @@ The shared design review holds findings 13 to 29, from the first build, from a r
      - medium
      - Not built; the skew study comes with its own issue.
      - Row ``plan:skew``.
+   * - 30
+     - Four corners of four dfxtp_2 constraint tables at 200 draws cost about 17 minutes on two cores against a 6 minute row, and eight points cannot fill the tables.
+     - high
+     - Not built; constraint Monte Carlo comes with its own issue.
+     - Row ``plan:lvf:tables``.
+   * - 31
+     - OpenSTA breaks the ring where its own levelizer closes the loop, so the stage past the break differs from a correct SDF by 4 to 11 ps.
+     - medium
+     - Not built; the divider views come with their own issue.
+     - Rows ``plan:check:views``, ``plan:check:timed-paths`` and ``plan:writer:sdf``.
+   * - 32
+     - An SDF of IOPATH and SETUPHOLD alone leaves the width check and the net arcs unannotated.
+     - medium
+     - Not built.
+     - Row ``plan:writer:sdf``.
+   * - 33
+     - Icarus starts every net unknown, so neither the ring nor the divider makes an edge, and it warns for each timing check in an SDF.
+     - medium
+     - Not built.
+     - Row ``plan:check:views``.
+   * - 34
+     - A midpoint checked under one variant, or required to fail under the variant that a grid point holds, misjudges a table that holds the worse of several histories or settings.
+     - high
+     - A midpoint's upper end must pass under every history and setting, each against its own reference, and its lower end must fail under at least one, the direct-run check's rule. The variants that hold the grid points around it run first, and a miss is searched in full under every variant.
+     - tests/test_settings.py (an open history 13 ps above the closed one in both orders, a benign variant passing below the bracket, the held variant run first at the lower end, every variant below, a pass-fail table, an unknown variant named) and tests/test_characterise.py (the held variants of a midpoint, most frequent first, with and without settings). Release run AE.
 
 Cases of the review after the first landing
 -------------------------------------------
@@ -347,5 +372,5 @@ The review after the first landing brought the cases C1, C4, C5 and C8 to C11. C
    * - C12
      - In release run AC the midpoint checks of edfxtp_1 DE hold rise missed by 12.7 to 13.2 ps at 21 of 25 midpoints checked past the cap, and the table grew to 31 by 28 points without meeting the bound. A one-off probe found the measured figure smooth, but under setting stored1_d0 the open history 12.4 to 13.0 ps worse than the closed one, while a midpoint check runs the closed history alone.
      - high
-     - Open. The midpoint check must run the history and setting that the neighbouring grid points hold.
-     - Rows ``plan:grid:histories`` and ``plan:release``.
+     - The midpoint check follows the rule of finding 34: every history and setting at the upper end, at least one failure at the lower end, the variants that hold the neighbouring grid points first.
+     - Finding 34 above, and release run AE.

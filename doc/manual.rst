@@ -453,7 +453,7 @@ The setup and hold of a pin that selects what the clock stores are measured unde
 
 A grid point is searched in full under the first setting and the closed history. Every other setting and history is run at the worst figure so far, and searched upward from it only where it fails there, with its step doubled up to 12 times from 1 ps, because the two settings of DE setup rise lie 228 ps apart at the fastest point. The value that each clock edge stores comes from the cell's next_state function, evaluated at the run's levels. A DE setting needs a known stored value before the first clock edge of the run. Its run therefore begins with one clock edge that writes the stored value, with D at that value and DE high, and D moves to its setting's level only while the clock is high after the first edge of the measured sequence, when the master is closed.
 
-Where the measured edge leaves Q as it was, there is no clock-to-Q to push out. This holds for DE setup_rising fall_constraint, where DE falls before the clock so that the stored value is kept, and for DE hold_rising rise_constraint, where DE is low at the clock and a DE rising after it must not let D in. These two tables hold a pass-fail figure alone, the least offset at which Q stays within the disturbance limit of 10% of vdd from its value from the clock edge to the end of the window, as latch hold does. A midpoint check of a scan or enable table runs each setting under the closed history at the two ends of the bracket. A setting whose figure lies below the bracket cannot be the worst while another reaches it, so it is not searched. Where a setting lies above the bracket it is searched to 0.1 ps and the greatest such figure is the result, where none lies above and one lies inside the check bounds the worst, and where every setting lies below they are all searched.
+Where the measured edge leaves Q as it was, there is no clock-to-Q to push out. This holds for DE setup_rising fall_constraint, where DE falls before the clock so that the stored value is kept, and for DE hold_rising rise_constraint, where DE is low at the clock and a DE rising after it must not let D in. These two tables hold a pass-fail figure alone, the least offset at which Q stays within the disturbance limit of 10% of vdd from its value from the clock edge to the end of the window, as latch hold does. A midpoint of a scan or enable table is checked under every setting and history, by the rule of the section Grids.
 
 One-off probes at (0.01 ns, 0.01 ns) with a 0.5 fF load on tt_025C_1v80 gave these figures and the setting that holds each, SCE with the code of commit f68fc5f and DE with that of commit 4f44008, whose stored settings leave the master open 2 ns before the measured edge. Their scripts are not kept.
 
@@ -503,7 +503,7 @@ Setup and hold of a flip-flop depend on what the data did before the measured ed
      - the previous data edge comes right after the first clock pulse has fallen, while the master is open
      - the clock is low from the operating point and the previous data edge comes early in that low phase
 
-In both hold histories the low phase before the measured clock edge has the same length, at least the larger of half the settling window and the two ramps plus 0.5 ns. A grid point is searched in full under the closed history, which is the worse in most of the tables. The open history is then run at that figure with its own reference clock-to-Q, and only where it fails there is it searched on from that figure. The table holds the larger requirement, build/char/CELL/CORNER.json records which history gave it and the figure or bound of each, and the pass-fail figure is searched under that history. A midpoint check runs the closed history alone. The history is part of every job's points, so two jobs that differ only in their history have two cache entries.
+In both hold histories the low phase before the measured clock edge has the same length, at least the larger of half the settling window and the two ramps plus 0.5 ns. A grid point is searched in full under the closed history, which is the worse in most of the tables. The open history is then run at that figure with its own reference clock-to-Q, and only where it fails there is it searched on from that figure. The table holds the larger requirement, build/char/CELL/CORNER.json records which history gave it and the figure or bound of each, and the pass-fail figure is searched under that history. A midpoint check runs every history, by the rule of the section Grids. The history is part of every job's points, so two jobs that differ only in their history have two cache entries.
 
 ``uglis histories`` (``make histories``) searches both histories in full at the direct-run check's nine points and a 5 by 5 sample of each of the four D tables of dfxtp_2 and prints the figures, their difference and the worse. Two figures within 0.3 ps, the search's resolution and step noise, count as neither. doc/histories_tt_025C_1v80.txt is its report; the Results section gives the run. The difference comes from the floating node a_561_413 between X11 and X3, the PMOS stack of the master's feedback (path B). When the master flips to 0 as the clock falls, the rising a_27_47 couples charge onto that node while X11 turns off, so under the closed history it floats higher, 2.13 V against 2.06 V before the measured clock edge at hold fall (1.4 ns, 1.4 ns) in a one-off probe at the searches' former reltol=1e-3, not kept in the repository. When the clock rises, X3 shares that charge with the master node a_466_413, which is holding 0 while the falling D pulls on it through path A, so the hold is longer. The effect does not settle with time: a gap of 0.1 ns to 8 ns between the data ramp and the clock fall gave the same clock-to-Q at a fixed offset within 0.23 ps in that probe. The same probe placed the previous data edge of hold rise later in the open phase. With its threshold crossing 0.50 ns before the measured clock's instead of 0.73 ns, hold rise grew by 3.0 ps at (0.07 ns, 0.07 ns) and by 2.0 ps at (0.5 ns, 0.5 ns), because a_466_413, charged to vdd through path A, was still about 0.1 V below its settled level when the clock rose. The tables do not cover a previous edge that late, and signoff/pending keeps that.
 
@@ -568,7 +568,9 @@ A miss on a grid line of the other index belongs to the interval checked. A miss
 
 An interval is split at its midpoint, or at a kink where one shows. The two straight lines that run through the neighbouring intervals along the index, or through one neighbour and the measured midpoint, are crossed, and where the crossing lies inside the interval and the line on the midpoint's side reproduces the midpoint within half the bound, the split is placed at the crossing, at least a tenth of the interval from either end. A pulse width that turns into a triangle pulse near the fastest clock transitions is such a kink.
 
-A setup, hold or recovery midpoint is checked by the two runs at the ends of the bound about the bilinear value. Where the far end passes and the near end fails, the figure lies within the bound and no search follows. Otherwise the search goes on from that bracket to 0.1 ps, and the error is known. A midpoint that a split makes a grid point is then searched to 0.1 ps before the next round, under both data histories for a flip-flop's D pin. Removal is the greater of two histories, so its midpoints are full searches.
+A setup, hold or recovery midpoint is checked by runs at the two ends of the bound about the bilinear value. Where the far end passes and the near end fails, the figure lies within the bound and no search follows. Otherwise the search goes on from that bracket to 0.1 ps, and the error is known. Removal is the greater of two histories, so its midpoints are full searches.
+
+A flip-flop's grid point holds the worse of every data history and, for a scan or enable pin, every setting, so its midpoint is judged by the same rule as the direct-run check (uglis/measure/flop.py, ``within_variants``). The far end must pass under every variant, each against its own reference clock-to-Q, and the near end must fail under at least one. The variants that hold the grid points around the midpoint run first, the one that holds most of them leading, and each end stops at its first failure. A miss is then searched in full under every variant, as a grid point is, so the midpoint's figure is the same quantity that the table holds. For dfxtp_2 a midpoint that lies within the bound costs five runs, a reference and the far end under each history and the near end under the held one. Until commit 8e83651 the check ran the closed history alone, and in release run AC the midpoints of edfxtp_1 DE hold rise, where the open history of setting stored1_d0 lies about 13 ps above the closed one, read 13 ps low and were split without end.
 
 The caps on points and rounds are a budget, never a bound. In the first four rounds every interval that misses the working bound is split, until an index holds 14 points (delay tables) or 11 points (constraint and pulse-width tables) at the start of a round. Past that budget, an interval is split only while it misses the specification's limit, 5% or 2 ps for delay and slew and 2 ps for constraints and pulse widths, for at most six more rounds and down to a thousandth of its index's span. An interval that misses only the working bound when the budget is spent stays as it is, and its miss is reported and listed. An interval that still misses the limit when the splitting stops leaves its cell out of the written library, because a cell is written only with every arc of its function. ``uglis liberty`` prints the table and its error, and the cell stands in signoff/pending by name.
 

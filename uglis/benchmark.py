@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from uglis import bench, cells, kit
+from uglis.measure import flop
 from uglis.measure.session import Session
 from uglis.measure.waveform import Wave
 
@@ -15,6 +16,20 @@ FAST_STOP = 3e-9
 SLOW_STOP = 12e-9
 DATA_EDGE = 20e-12
 OFFSET_PROBE = 0.01
+# the unit costs that scale the stages of the budget, in the order of the benchmark line
+LINE = (
+    ("load", "model load: source of the dfxtp_2 deck"),
+    ("transient", "transient 3 ns"),
+    ("search", "constraint-search transient"),
+    ("batch", "batch ngspice -b run of one direct-run deck"),
+    ("draw", "new draw of the loaded mc deck: setseed and reset"),
+)
+SEARCH_OFFSET = 0.2e-9
+BATCH_WRITTEN = 0.1
+
+
+class BenchmarkError(RuntimeError):
+    pass
 
 
 def summary(timings):
@@ -79,6 +94,9 @@ def measure(nominal, draw, seed, header, fast, slow, run_folder):
         lambda: session.run(slow_waves, slow[1], SLOW_STOP, "benchmark slow", ["v(q)"])
     )
 
+    search = flop.Constraint(session, "setup", "rise", fast[0], fast[0], flop.OTHER_LOAD)
+    costs["constraint-search transient"] = seconds(lambda: search.simulate(SEARCH_OFFSET))
+
     # ngspice 45 parses the kit more slowly with every load in one process
     costs["mc_source: source of an mc deck, new seed (second load)"] = seconds(
         lambda: engine.source(str(draw.path), seed=seed, cell=draw.cell, corner=draw.corner, sample=draw.sample)
@@ -121,8 +139,61 @@ def main(build, corner, kit_name="sky130hd", repeats=5):
                 timings.setdefault(operation, []).append(value)
             threads.append(count)
 
+    batch = []
+    for index in range(repeats):
+        batch.append(seconds(lambda: batch_run(corner, kit_, header, netlist, name, folder / f"batch-{index + 1}")))
+    timings["batch ngspice -b run of one direct-run deck"] = batch
+
     print(f"engine costs: {name} at {corner.name}, one engine in each of {repeats} fresh processes, threads {max(threads)}")
     print(table(summary(timings)))
     if max(threads) != 1:
-        print(f"warning: an engine process ran {max(threads)} threads, not one")
+        raise BenchmarkError(f"an engine process ran {max(threads)} threads, not one")
+    text = line(timings)
+    print(text)
+    parse_line(text)
     return timings
+
+
+def batch_run(corner, kit_, header, netlist, name, folder):
+    """The direct-run check's deck of setup rise at (0.5 ns, 0.5 ns), six transients in one ngspice -b process."""
+    from uglis.verify import constraints
+
+    point = constraints.Point("setup", "rise", 0.5, 0.5)
+    text = constraints.render(point, BATCH_WRITTEN, corner, header, kit_, netlist, name)
+    constraints.run_deck(text, folder, constraints.measurement_names(constraints.variants_of(constraints.plan_of(name, point))))
+
+
+def line(timings):
+    """One line of the median unit costs, each named by its short name."""
+    medians = {operation: statistics.median(values) for operation, values in timings.items()}
+    parts = []
+    for short, prefix in LINE:
+        found = [value for operation, value in medians.items() if operation.startswith(prefix)]
+        if len(found) != 1:
+            raise BenchmarkError(f"no single operation {prefix} among the timings")
+        parts.append(f"{short} {found[0]:.4f} s")
+    return "benchmark: " + ", ".join(parts)
+
+
+def parse_line(text):
+    """The unit costs of a benchmark line in seconds; a missing, repeated, garbled or non-positive cost fails."""
+    match = re.fullmatch(r"benchmark: (.*)", text.strip())
+    if not match:
+        raise BenchmarkError(f"not a benchmark line: {text.strip()[:80]}")
+    costs = {}
+    for part in match.group(1).split(", "):
+        found = re.fullmatch(r"(\w+) (\d+\.\d+) s", part)
+        if not found:
+            raise BenchmarkError(f"unparsed benchmark cost: {part}")
+        short, value = found.group(1), float(found.group(2))
+        if short in costs:
+            raise BenchmarkError(f"benchmark cost {short} is given twice")
+        if value <= 0:
+            raise BenchmarkError(f"benchmark cost {short} is not positive: {value}")
+        costs[short] = value
+    expected = [short for short, _ in LINE]
+    if sorted(costs) != sorted(expected):
+        missing = [short for short in expected if short not in costs]
+        extra = [short for short in costs if short not in expected]
+        raise BenchmarkError(f"benchmark line lacks {', '.join(missing) or 'nothing'}, adds {', '.join(extra) or 'nothing'}")
+    return costs

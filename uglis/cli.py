@@ -224,7 +224,11 @@ def command_benchmark(arguments):
 
     kit_name, corners, _ = corners_of(arguments.corner, arguments.config)
     check_kit(kit_name, corners[:1], [benchmark.CELL], samples=("nominal", "mc"))
-    benchmark.main(arguments.build, corners[0], kit_name, arguments.repeats)
+    try:
+        benchmark.main(arguments.build, corners[0], kit_name, arguments.repeats)
+    except benchmark.BenchmarkError as error:
+        print(f"uglis benchmark: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
