@@ -77,6 +77,8 @@ release:
 		CHECK_PROCESSES=$(RELEASE_CHECK_PROCESSES) \
 		extract characterise lvf liberty verilog check-constraints check-sigma signoff
 	$(MAKE) CONFIG=$(RELEASE_CONFIG) KIT_REPORT=$(RELEASE_KIT_REPORT) kit-report
+	$(MAKE) CONFIG=$(RELEASE_CONFIG) BUILD=$(RELEASE_BUILD) VARIATION=$(RELEASE_BUILD)/variation.txt \
+		SENSITIVITY=$(RELEASE_BUILD)/sensitivity.txt variation sensitivity
 
 release-samples:
 	mkdir -p lib/release

@@ -551,13 +551,13 @@ Local variation
 
 ``uglis variation`` runs Monte Carlo draws of clock-to-Q on the corner's ``_mm`` model section. Draw i uses seed base_seed + i. A worker sources its deck once with the first seed of its block and moves to each further draw with ``Engine.draw``, which sets the seed and resets. Each run also sources one of those seeds afresh in another process and requires the same values to the last digit.
 
-uglis/variation/sigma.py gives early and late sigma. Each Monte Carlo point keeps its own mean and standard deviation (ddof=1). One shape serves all points of a table: the draws of each point are standardised by its own mean and deviation and pooled, and their skewness fixes a Pearson type III distribution of zero mean and unit deviation (``scipy.stats.pearson3``), which holds any skewness and at zero skewness is the normal. Early sigma is one third of the distance from the nominal (NLDM) value down to the point's 0.135% quantile, its mean plus its deviation times the shape's standardised quantile, and late sigma one third of the distance up to its 99.865% quantile. The skew and any shift of the draws' mean from the nominal value therefore both reach the three-sigma points that STA computes. For delays and transitions late describes the slow tail and early the fast one. On the 20,000 draws of tests/test_sigma.py the shape places both three-sigma points of a normal and of a gamma of shape 20 within 2% of the population's, measured from the population mean, and the upper point of a half-normal and of a lognormal of skewness 1.3 within 10%. Fewer than 200 draws at a point, a draw that is not finite, a point with a zero spread, and a nominal value outside the fitted span are errors that name the cell, table and point. ``bootstrap_spread`` resamples the draws of all points together, fits the shape again each time and gives the relative standard error of both sigmas, and the report names the draw count that would bring the larger of them to 5%. CI runs 200 draws at two points of dfxtp_2 at tt_025C_1v80 (``make variation``), and the report pools the two points of each edge. doc/variation_tt_025C_1v80.txt and doc/variation_ss_100C_1v60.txt are reports of that command, made on commit 790f965, each naming its command line in its first line. There early and late sigma carry bootstrap relative standard errors of 6.7% to 8.6% at tt_025C_1v80 and 7.5% to 9.4% at ss_100C_1v60, and 412 to 700 draws would bring both to 5%. The old_early and old_late columns give the one-sigma quantiles of the same fit about the mean, the rule that the project no longer uses.
+uglis/variation/sigma.py gives early and late sigma. Each Monte Carlo point keeps its own mean and standard deviation (ddof=1). One shape serves all points of a table: the draws of each point are standardised by its own mean and deviation and pooled, and their skewness fixes a Pearson type III distribution of zero mean and unit deviation (``scipy.stats.pearson3``), which holds any skewness and at zero skewness is the normal. Early sigma is one third of the distance from the nominal (NLDM) value down to the point's 0.135% quantile, its mean plus its deviation times the shape's standardised quantile, and late sigma one third of the distance up to its 99.865% quantile. The skew and any shift of the draws' mean from the nominal value therefore both reach the three-sigma points that STA computes. For delays and transitions late describes the slow tail and early the fast one. On the 20,000 draws of tests/test_sigma.py the shape places both three-sigma points of a normal and of a gamma of shape 20 within 2% of the population's, measured from the population mean, and the upper point of a half-normal and of a lognormal of skewness 1.3 within 10%. Fewer than 200 draws at a point, a draw that is not finite, a point with a zero spread, and a nominal value outside the fitted span are errors that name the cell, table and point. ``bootstrap_spread`` resamples the draws of all points together, fits the shape again each time and gives the relative standard error of both sigmas, and the report names the draw count that would bring the larger of them to 5%. ``make variation`` runs 200 draws at two points of dfxtp_2 at tt_025C_1v80, and the report pools the two points of each edge. The report gates nothing, so ``make release`` runs it and CI does not. doc/variation_tt_025C_1v80.txt and doc/variation_ss_100C_1v60.txt are reports of that command, made on commit 790f965, each naming its command line in its first line. There early and late sigma carry bootstrap relative standard errors of 6.7% to 8.6% at tt_025C_1v80 and 7.5% to 9.4% at ss_100C_1v60, and 412 to 700 draws would bring both to 5%. The old_early and old_late columns give the one-sigma quantiles of the same fit about the mean, the rule that the project no longer uses.
 
 ``uglis lvf --corner tt_025C_1v80`` (``make lvf``) runs the Monte Carlo of the LVF tables for the delay arcs of dfxtp_2 (Q against CLK, rising_edge) and inv_1 (Y against A, combinational) at the four corners and the centre of their characterised tables, 200 draws (``lvf.DRAWS``) with seeds 3000 to 3199 (``lvf.BASE_SEED``), on three workers. The centre of an index with an even count is its lower middle, so inv_1 is run at index positions (4, 5) of its 9 by 12 table. One clock-to-Q or inverter run gives the rise and fall delay and transition, so the five points serve all four tables. The draws go to build/variation/lvf. The nominal deck is run at the same points and must agree with build/char to 0.1 fs. Early and late sigma at each point follow the rule above, about the NLDM value, with one shape for each of the four tables of a cell from the 1,000 draws of its five points. On commit 790f965 the run took 126 s for dfxtp_2 and 14 s for inv_1 on three workers.
 
 The fit that fills the other entries is chosen from the measured data. Each sigma table's variance is bilinear in the squared indices through the four corners, interpolated by ``tables.lookup``, and its square root is written. In the draws, sigma rises with the clock or input slew and with the load, and the two parts add roughly in quadrature. For dfxtp_2 cell_rise early the corners hold 7.80, 19.67, 72.59 and 72.85 ps, and the root sum of squares of the two one-sided increases predicts the far corner to within 2.0 ps. The centre is then the measured residual. In the run of commit 790f965, for dfxtp_2 it lies within 0.45 ps of the fit in all eight tables (+0.30 and +0.23 ps for cell_rise early and late, +0.45 and +0.40 ps for cell_fall, +0.04 and +0.06 ps for rise_transition, and -0.08 and -0.07 ps for fall_transition). For inv_1 the residuals are -0.43 and -0.57 ps (cell_rise), +1.75 and +1.90 ps (cell_fall), -1.24 and -1.56 ps (rise_transition) and -0.75 and -1.10 ps (fall_transition). The two inv_1 transitions have a centre sigma of only 0.34 to 0.51 ps, so there the fit is high by a factor of three to four. Four other forms were fitted to the same points. The residuals at the centre were -2.7 to -3.5 ps for the dfxtp_2 delay sigma bilinear in the plain indices, and up to 3.7 ps for a least-squares plane in the indices, with up to 14.4 ps when a point is left out. A least-squares line in the nominal value was off by up to 64 ps. ``lvf.residuals`` computes these figures.
 
-``uglis sensitivity`` (``make sensitivity``, a CI stage) gives the second estimate of local variation. For each device type of the cell it runs an operating-point Monte Carlo of one device at the type's most common width, 500 draws on the ``_mm`` section with a block of seeds of its own, reads the threshold ``@m.xdevice.mMODEL[vth]``, and sets A to its standard deviation times the root of the width in um. Each device of the cell then takes an offset of A/sqrt(W) through its gate-series source, one at a time on the nominal deck, and the clock-to-Q differences add as a root sum of squares with the share of each step-1 group. doc/sensitivity_tt_025C_1v80.txt is its report. Beside the Monte Carlo deviation of the same points it gives ratios of 0.83 to 1.05. The length offsets of the gate nets are not built. The sensitivity sigma is reported and not gated.
+``uglis sensitivity`` (``make sensitivity``, run by ``make release`` and not by CI, since it gates nothing) gives the second estimate of local variation. For each device type of the cell it runs an operating-point Monte Carlo of one device at the type's most common width, 500 draws on the ``_mm`` section with a block of seeds of its own, reads the threshold ``@m.xdevice.mMODEL[vth]``, and sets A to its standard deviation times the root of the width in um. Each device of the cell then takes an offset of A/sqrt(W) through its gate-series source, one at a time on the nominal deck, and the clock-to-Q differences add as a root sum of squares with the share of each step-1 group. doc/sensitivity_tt_025C_1v80.txt is its report. Beside the Monte Carlo deviation of the same points it gives ratios of 0.83 to 1.05. The length offsets of the gate nets are not built. The sensitivity sigma is reported and not gated.
 
 Grids
 -----
