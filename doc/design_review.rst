@@ -298,6 +298,31 @@ The shared design review holds findings 13 to 29, from the first build, from a r
      - high
      - A midpoint's upper end must pass under every history and setting, each against its own reference, and its lower end must fail under at least one, the direct-run check's rule. The variants that hold the grid points around it run first, and a miss is searched in full under every variant.
      - tests/test_settings.py (an open history 13 ps above the closed one in both orders, a benign variant passing below the bracket, the held variant run first at the lower end, every variant below, a pass-fail table, an unknown variant named) and tests/test_characterise.py (the held variants of a midpoint, most frequent first, with and without settings). Release run AE.
+   * - 35
+     - The work order allowed today's stages 35 minutes where the budget table gives them 29, and with the new steps the total would pass 60 minutes on the slower machine.
+     - high
+     - The target for today's stages is the table's 29 minutes on two idle cores of the reference machine. Open: the constraint searches are not yet halved, and CI runs of this project's machine stand in the manual's Budget section beside the target.
+     - The Budget section and row ``plan:ci:time``.
+   * - 36
+     - The sigma check's 2 minutes were run W's delay arcs alone; the fresh check of constraint sigma costs 215 s to 373 s more on two cores.
+     - medium
+     - The row covers delay and constraint arcs at 3 minutes. The constraint fresh check is not built.
+     - Rows ``plan:lvf:tables`` and ``plan:lvf:fresh-check``.
+   * - 37
+     - A constraint transient was priced at run V's six-core figure, 0.158 s, where the reference machine implies 0.18 s to 0.195 s.
+     - medium
+     - The benchmark line at the start of .ci/run measures a constraint-search transient beside a model load, a 3 ns transient, a batch run and a draw, and a line that cannot be read back fails CI.
+     - tests/test_benchmark.py (the line read back, a missing, repeated, garbled or non-positive cost, and a missing operation) and the benchmark stage of runs AG and later.
+   * - 38
+     - On the slower machine the stages slowed by 1.13 to 2.0 times while its transient slowed 1.2 times, because batch checks and draws slow with the model load.
+     - high
+     - Each stage of the Budget section is counted work times its own unit cost from the benchmark line.
+     - The Budget section.
+   * - 39
+     - Work moved out of CI only past 60 minutes on the machine at hand, so a 50-minute run on the reference machine would take 75 on the slower one and trigger nothing.
+     - medium
+     - The trigger is 40 minutes on the reference machine or 60 scaled to the slowest machine measured. The Monte Carlo and sensitivity reports, which gate nothing, now run in the release build.
+     - The Budget section and .ci/run.
 
 Cases of the review after the first landing
 -------------------------------------------

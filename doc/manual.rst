@@ -638,15 +638,15 @@ These rules come from the design review (doc/design_review.rst) and bind the par
 Results of the CI build
 -----------------------
 
-The runs below give the figures of this release. Run AA is .ci/run on a fresh clone of commit 4f44008 with an empty HOME, pinned to two cores with ``taskset -c 0,1``, with the machine otherwise idle but for a one-core probe in its first eight minutes. It ended with exit status 0 after 3,725 s, SIGNOFF OPEN. Run Z is the same on commit 1ca7b11 while run Y used the other six cores, 4,163 s, exit status 0. Run AD is the same on commit 68e1846, whose characterisation keeps a pool of workers a deck, while the release run AC used the other six cores, 3,009 s, exit status 0. All three gave the signoff results, check results and reports of the tables below, which runs U and W gave first: runs U, W, Z, AA and AD build the same library, models, grids and reports of dfxtp_2 and inv_1, and those equal the committed lib/, verilog/ and doc/ files. doc/kit_errors.txt and doc/kit_errors.png are run Z's kit report, with each cell's error per arc class. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
+The runs below give the figures of this release. Run AG is .ci/run on a fresh clone of commit 4c1ad8d with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AE used the other six. It ended with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. Its signoff failed the rebuilt check alone, because the new rule splits fewer intervals and the committed samples were those of the old grids. The library, models, grid report and kit report of run AF are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AG rebuilt them unchanged and gave the results below. Its Monte Carlo and sensitivity stages were gone from CI, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check of signoff (runs U, W, Z, AA and AD)
+   * - Check of signoff (run AG)
      - Result
    * - lock
-     - not applicable in a clone, which has no ../shared/lock; ``signoff lock`` passes in the project's tree
+     - 2 of 2 items pass; the clone had a copy of shared/ beside it
    * - rebuilt
      - 3 of 3 items pass (the library and the models of dfxtp_2 and inv_1)
    * - logic
@@ -658,7 +658,7 @@ The runs below give the figures of this release. Run AA is .ci/run on a fresh cl
    * - reference, delay and slew median against the kit
      - 5.542% at tt_025C_1v80 (pass, bound 10%)
    * - goals, constraint median against the kit
-     - 11.565% at tt_025C_1v80 (pass, bound 20%)
+     - 11.201% at tt_025C_1v80 (pass, bound 20%)
    * - faults
      - 5 of 5 entries caught
    * - verdict
@@ -667,18 +667,18 @@ The runs below give the figures of this release. Run AA is .ci/run on a fresh cl
 .. list-table::
    :header-rows: 1
 
-   * - Own check or report (runs U, W, Z, AA and AD)
+   * - Own check or report (run AG)
      - Result
    * - unit tests
-     - run AD: 1,180 passed and run AA: 1,178 passed, with 16 expected failures each, every one named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``, ``plan:doc:architecture-device-names``); run U: 932 passed, 2 expected failures
+     - 1,204 passed, with 10 expected failures, every one named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``)
    * - direct-run constraint check, dfxtp_2, both histories
      - 36 of 36 points pass at 2 ps either side of the written value
    * - sigma check, dfxtp_2 and inv_1
      - PASS: 34 of 34 gated comparisons within 2 ps or 10%, none with a miss probability of 1% or more; the largest is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), +1.031 ps against 2 ps (miss probability 0.1%); the 6 comparisons that are not gated lie within the bound, the largest -1.085 ps
    * - kit report, median against the kit by class
-     - delays 5.754% (278 entries), slews 5.326% (278), constraints 11.565% (467, min_pulse_width included)
+     - delays 5.754% (278 entries), slews 5.326% (278), constraints 11.201% (447, min_pulse_width included)
    * - grids
-     - the D setup and hold grids of dfxtp_2 hold 9 to 13 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.79 ps (CLK min_pulse_width rise), listed in signoff/pending
+     - the D setup and hold grids of dfxtp_2 hold 9 to 12 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.96 ps (setup_rising fall at (0.625, 0.07125) ns), listed in signoff/pending
 
 Run T, doc/histories_tt_025C_1v80.txt, searched both histories in full at 29 points of each D table of dfxtp_2. Setup fall was larger under the closed history at all 29, by 0.52 to 1.34 ps, and hold fall at 17, by up to 2.24 ps at (1.4 ns, 1.4 ns), while the other 12 lay within 0.3 ps. In the rise tables the two histories lay within 0.32 ps of each other, the open history above by more than 0.3 ps at two points of setup rise. At the direct-run check's nine points the closed history was larger by 0.57 to 1.34 ps in setup fall and by up to 2.24 ps in hold fall, and the rise tables differed by at most 0.24 ps.
 
@@ -766,14 +766,86 @@ In the same run the direct-run constraint check passes 36 of 36 points of dfxtp_
 Budget
 ------
 
-CI must end within 60 minutes on two cores. Run AD, .ci/run on a fresh clone of commit 68e1846 with an empty HOME, pinned to cores 0 and 1 with ``taskset -c 0,1`` while the release run AC used the other six, took 3,009 s (50.2 minutes) and ended with exit status 0, SIGNOFF OPEN. Its characterisation took 1,598 s against 2,141 s in run AA, for the same 18,929 transients, because each worker now loads its deck once a build instead of once a chunk of jobs (section Bench and engine). Its job records (build/char/costs.json) hold 3,153 core-seconds of jobs, so the two workers lost 21 s to loads and waits, where run AA's lost 500 s. Its unit tests took 176 s, with the two pytest processes at 176 s and 169 s side by side.
+CI must end within 60 minutes on two cores. The architecture sets the budget on the machine of run W, 40 minutes for every step, and today's stages have 29 of them: unit tests 3, nominal characterisation 14, LVF 3, direct runs 4, sigma check 2 and signoff with its faults 3. Each stage scales to another machine by its own unit cost, which the benchmark line at the start of .ci/run gives (``make benchmark REPEATS=1``): a model load in the engine, a 3 ns transient of dfxtp_2, a constraint-search transient, a batch ``ngspice -b`` run of one direct-run deck, and a Monte Carlo draw. The command reads its own line back, and a benchmark that cannot run or whose line lacks a cost fails CI.
+
+Run AG, .ci/run on a fresh clone of commit 4c1ad8d with an empty HOME, pinned to cores 0 and 1 with ``taskset -c 0,1`` while the release run AE used the other six, took 3,047 s (50.8 minutes) and ended with exit status 0, SIGNOFF OPEN. Its benchmark line was
+
+.. code-block:: text
+
+   benchmark: load 5.7205 s, transient 0.3664 s, search 0.3647 s, batch 15.7937 s, draw 0.0774 s
+
+The search transient of that one-repeat line is twice the mean of the characterisation's own search transients in the same run, 0.166 s, and a three-repeat benchmark on core 7 during run AE gave 0.188 s, so one repeat on a loaded machine is a coarse figure. The table gives each stage of run AG as its counted work times its unit cost on two cores, beside the measured time. The unit costs are the job records' own where they exist (build/char/costs.json) and the benchmark line's otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage of run AG
+     - Counted work
+     - Unit cost
+     - Work times cost on 2 cores (s)
+     - Measured (s)
+     - Budget on 2 cores, reference machine
+   * - unit tests
+     - 1,204 tests in two processes
+     - measured
+     -
+     - 241
+     - 3 min
+   * - characterise
+     - 18,403 constraint-search transients of dfxtp_2, 1,423 pulse-width, 205 clock-to-Q and 436 others
+     - 0.166 s a search transient, 0.148 s a pulse-width run, 0.362 s a clock-to-Q run (job records)
+     - 1,669
+     - 1,697
+     - 14 min
+   * - lvf monte carlo
+     - 1,000 draws of dfxtp_2 and 1,000 of inv_1, each a draw and a delay run
+     - 0.077 s a draw, 0.362 s a dfxtp_2 delay run
+     - 220 for dfxtp_2
+     - 247
+     - 3 min
+   * - constraint check
+     - 36 batch decks of dfxtp_2, six transients each
+     - 15.8 s a batch run
+     - 284
+     - 293
+     - 4 min
+   * - sigma check
+     - 400 fresh draws of dfxtp_2 and 600 of inv_1
+     - 0.077 s a draw, 0.362 s a dfxtp_2 delay run
+     - 88 for dfxtp_2
+     - 147
+     - 2 min
+   * - signoff run, five faults
+     - its own checks, and 18 batch decks in the direct-run fault
+     - 15.8 s a batch run for the fault
+     - 142 for the fault's decks
+     - 346
+     - 3 min
+   * - benchmark, install, extract, liberty, verilog, reports
+     -
+     -
+     -
+     - 76
+     -
+   * - total
+     -
+     -
+     -
+     - 3,047
+     - 29 min for the six stages above
+
+Today's six stages took 2,971 s in run AG against their 29 minutes (1,740 s) on the reference machine, so CI does not meet its target yet (row ``plan:ci:time``). The characterisation is the largest part, and halving its constraint-search transients, which the repair plans, is not built. The reports that gate nothing, the Monte Carlo report and the sensitivity report, now run in ``make release`` and no longer in CI, which saved 226 s against run AF.
+
+Run AF, on commit 8e83651 with the midpoint rule of the section Grids, ran 2,310 constraint points of dfxtp_2 in 18,403 transients where run AD ran 2,752 in 16,865. Fewer intervals are split, and a midpoint that lies within its bound costs five runs instead of three.
+
+Run AD, .ci/run on a fresh clone of commit 68e1846 with an empty HOME, pinned to cores 0 and 1 with ``taskset -c 0,1`` while the release run AC used the other six, took 3,009 s (50.2 minutes) and ended with exit status 0, SIGNOFF OPEN. Its characterisation took 1,598 s against 2,141 s in run AA, for the same 18,929 transients, because each worker now loads its deck once a build instead of once a chunk of jobs (section Bench and engine). Its job records (build/char/costs.json) hold 3,153 core-seconds of jobs, so the two workers lost 21 s to loads and waits, where run AA's lost 500 s. Its unit tests took 176 s, with the two pytest processes at 176 s and 169 s side by side.
 
 Run AA's longer stages came from the machine. Its job records hold the same transients as those of run X, which took 2,674 core-seconds in run X and 3,283 in run AA, 23% more for every kind of job, inv_1's delay searches included. Its LVF, sigma check and report stages, whose code had not changed since run W, took 22% to 37% longer than run W's.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage of .ci/run
+   * - Stage of .ci/run, earlier runs
      - Seconds, run P (first landing)
      - Seconds, run U
      - Seconds, run W
