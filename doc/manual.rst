@@ -568,7 +568,7 @@ A miss on a grid line of the other index belongs to the interval checked. A miss
 
 An interval is split at its midpoint, or at a kink where one shows. The two straight lines that run through the neighbouring intervals along the index, or through one neighbour and the measured midpoint, are crossed, and where the crossing lies inside the interval and the line on the midpoint's side reproduces the midpoint within half the bound, the split is placed at the crossing, at least a tenth of the interval from either end. A pulse width that turns into a triangle pulse near the fastest clock transitions is such a kink.
 
-A setup, hold or recovery midpoint is checked by runs at the two ends of the bound about the bilinear value. Where the far end passes and the near end fails, the figure lies within the bound and no search follows. Otherwise the search goes on from that bracket to 0.1 ps, and the error is known. Removal is the greater of two histories, so its midpoints are full searches.
+A setup, hold or recovery midpoint is checked by runs at the two ends of the bound about the bilinear value. Where the far end passes and the near end fails, the figure lies within the bound and no search follows. Otherwise the search goes on from that bracket to 0.1 ps, and the error is known. A midpoint that lies within its bound and that a split makes a grid point is searched to 0.1 ps before the next round. Removal is the greater of two histories, so its midpoints are full searches.
 
 A flip-flop's grid point holds the worse of every data history and, for a scan or enable pin, every setting, so its midpoint is judged by the same rule as the direct-run check (uglis/measure/flop.py, ``within_variants``). The far end must pass under every variant, each against its own reference clock-to-Q, and the near end must fail under at least one. The variants that hold the grid points around the midpoint run first, the one that holds most of them leading, and each end stops at its first failure. A miss is then searched in full under every variant, as a grid point is, so the midpoint's figure is the same quantity that the table holds. For dfxtp_2 a midpoint that lies within the bound costs five runs, a reference and the far end under each history and the near end under the held one. Until commit 8e83651 the check ran the closed history alone, and in release run AC the midpoints of edfxtp_1 DE hold rise, where the open history of setting stored1_d0 lies about 13 ps above the closed one, read 13 ps low and were split without end.
 
