@@ -172,3 +172,66 @@ def test_preset_delay_agrees_with_a_plain_batch_deck_in_both_clock_levels(tmp_pa
         assert abs(engine[level] - batch[level]) <= 1e-12
     # the written table holds the slower side state, CLK high, by some 56 ps at this point
     assert batch[1] > batch[0] + 20e-12
+
+
+# the fastest point of two tables that release run AE wrote over 2 ps from the direct runs; the written value there is
+# the inside run's offset less the check's 2 ps
+SETTLING_POINTS = (
+    ("sky130_fd_sc_hd__edfxtp_1", "D", "hold", "rise", "enabled", "open", -78.85e-12),
+    ("sky130_fd_sc_hd__sdfxbp_1", "SCD", "setup", "fall", "scan_on", "closed", 265.56e-12),
+)
+
+
+def search_figures(folder, cell, pin, kind, edge, setting_name, history, offset):
+    """Clock-to-Q at a large offset and at `offset` from the search's own runs, in a child process of its own."""
+    from uglis import bench, cells, config, kit
+    from uglis.measure import flop
+    from uglis.measure.session import Session
+    from uglis.ngspice import Engine
+
+    folder = Path(folder)
+    corner = config.corner(CORNER)
+    deck = bench.render(cell, corner, TESTS / "fixtures" / "extracted" / f"{cell}.spice", folder / "decks")
+    engine = Engine(folder / "engine")
+    engine.source(str(deck.path))
+    session = Session(engine, deck, kit.read_header(kit.kit("sky130hd"), CORNER), cells.cell(cell))
+    setting = next(item for item in cells.settings_of(session.cell, pin) if item.name == setting_name)
+    measure = flop.Constraint(session, kind, edge, SLEW, SLEW, LOAD, history=history, pin=pin, setting=setting)
+    captured, reference = measure.outcome(measure.large_offset(offset))
+    assert captured
+    captured, delay = measure.outcome(offset)
+    assert captured
+    return reference, delay
+
+
+@pytest.mark.parametrize("cell, pin, kind, edge, setting, history, offset", SETTLING_POINTS)
+def test_the_search_runs_agree_with_the_direct_run_deck_at_the_fastest_point(
+        tmp_path, monkeypatch, cell, pin, kind, edge, setting, history, offset):
+    from uglis import cells, config, kit
+    from uglis.verify import constraints
+
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        reference, delay = pool.submit(search_figures, str(tmp_path / "search"), cell, pin, kind, edge, setting,
+                                       history, offset).result(timeout=300)
+
+    point = constraints.Point(kind, edge, SLEW, SLEW, pin)
+    written = (offset - constraints.MARGIN if kind == "setup" else offset + constraints.MARGIN) * 1e9
+    chosen = next(item for item in cells.settings_of(cells.cell(cell), pin) if item.name == setting)
+    corner = config.corner(CORNER)
+    kit_ = kit.kit("sky130hd")
+    text = constraints.render(point, written, corner, kit.read_header(kit_, CORNER), kit_,
+                              TESTS / "fixtures" / "extracted" / f"{cell}.spice", cell, chosen)
+    plan = constraints.plan_of(cell, point, chosen)
+    variants = constraints.variants_of(plan)
+    measured = constraints.run_deck(text, tmp_path / "direct", constraints.measurement_names(variants))
+    prefix = next(variant.prefix for variant in variants if variant.history == history)
+    direct_reference = measured[f"{prefix}_reference_delay"]
+    direct_delay = measured[f"{prefix}_inside_delay"]
+
+    print(f"{cell} {pin} {kind} {edge} {setting} {history} at {offset * 1e12:.2f} ps: search reference "
+          f"{reference * 1e12:.2f} ps, clock-to-Q {delay * 1e12:.2f} ps; direct runs {direct_reference * 1e12:.2f} ps "
+          f"and {direct_delay * 1e12:.2f} ps")
+    assert abs(reference - direct_reference) <= 1e-12
+    assert abs(delay - direct_delay) <= 1e-12

@@ -5,7 +5,7 @@ import numpy
 from uglis import cells
 from uglis.measure import MeasurementError
 from uglis.measure.flop import (
-    FAST_EDGE, MARGIN, PUSHOUT_PCT, QUIET_SHARE, SETTLED_SHARE, WINDOW_BASE, WINDOW_OHMS,
+    FAST_EDGE, MARGIN, PUSHOUT_PCT, QUIET_SHARE, SETTLED_SHARE, SETTLE_BASE, WINDOW_OHMS,
     edge_figures, passfail_bracket, quiet_run, settled, window,
 )
 from uglis.measure.latch import departure
@@ -165,7 +165,7 @@ class Release:
         self.release_full = session.full(constrained_slew)
         self.load = load
         self.pushout_pct = pushout_pct
-        self.settle = WINDOW_BASE + self.clock_full + load * 1e-12 * WINDOW_OHMS
+        self.settle = SETTLE_BASE + self.clock_full + load * 1e-12 * WINDOW_OHMS
         self.point = f"{kind}_rising related {related_slew} constrained {constrained_slew}"
         self.reference = None
 

@@ -9,6 +9,9 @@ PUSHOUT_PCT = 10.0
 SETTLED_SHARE = 0.1
 QUIET_SHARE = 0.02
 WINDOW_BASE = 1.2e-9
+# a constraint run's settling window starts from this; internal nodes of sdfxbp_1 and edfxtp_1 settle over nanoseconds
+# after a clock edge, and from 1.2 ns their searches at 0.01 ns transitions lay up to 2.2 ps from the direct-run deck
+SETTLE_BASE = 3e-9
 WINDOW_OHMS = 12e3
 WINDOW_DOUBLINGS = 3
 MARGIN = 50e-12
@@ -184,7 +187,7 @@ class Constraint:
         self.data_full = session.full(constrained_slew, edge)
         self.load = load
         self.pushout = 1 + pushout_pct / 100
-        self.settle = WINDOW_BASE + self.clock_full + load * 1e-12 * WINDOW_OHMS
+        self.settle = SETTLE_BASE + self.clock_full + load * 1e-12 * WINDOW_OHMS
         label = f"{pin} " if pin != cell.data else ""
         label += f"{setting.name} " if setting.name else ""
         self.point = f"{label}{kind}_{edge} {history} related {related_slew} constrained {constrained_slew}"
