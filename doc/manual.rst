@@ -420,9 +420,11 @@ Measurements
 
 Constraints are measured with a 0.5 fF load on every output. The rise_constraint of a setup or hold table belongs to a rising constrained pin, and index_1 is the CLK transition, index_2 the constrained pin's transition. A flip-flop run first writes the stored value with one clock edge, then makes the measured edge. An input with no wave of its own in a run is held at the level that leaves the cell free to clock: RESET_B and SET_B high, SCE and SCD low, DE high. A delay of one output of sdfxbp_1 is measured with that output at the table's load and the other at 0.5 fF, the kit's smallest load index. CLK to Q and Q_N of sdfxbp_1 are measured with SCE and SCD low. A one-off probe at three points of those tables (10 ps and 0.5 fF, 0.5 ns and 23.4 fF, 1.5 ns and 159 fF) moved SCD high, or captured SCD with SCE high and D at either level, and every delay lay within 2.0 ps of the written side state's.
 
-A search verifies a failing and a passing offset by simulation before it starts, moving an end that does not verify outward by doubling its distance from the centre, at most 8 times, and then closes the bracket to 0.1 ps. The pushout search takes secant steps held half a resolution inside the bracket, and bisects where the cell fails at an end. The pass-fail search of a grid point runs in one job with the other points of its row. The first point searches 32 ps below its pushout figure, and each later point searches 2 ps either side of the pushout figure less the margin that its neighbour measured, because that margin moved by at most 12.6 ps between neighbouring points of dfxtp_2 at tt (run of the baseline, commit bf71383). The Liberty holds the pushout figure, and the pass-fail figure is kept beside it in build/char/CELL/CORNER.json.
+A search verifies a failing and a passing offset by simulation before it starts, moving an end that does not verify outward by doubling its distance from the centre, at most 8 times, and then closes the bracket to 0.1 ps. The pushout search takes false-position steps held half a resolution inside the bracket, and bisects where the cell fails at an end. An end that stays twice running counts half its excess in the next step (the Illinois rule), and where four steps have not halved the bracket the next one bisects. Without the Illinois rule the false position kept landing half a resolution inside the end that had passed, so a figure that rose steeply only near the capture failure took tens of steps. On 2,000 made-up figures of each of two forms of a flip-flop's pushout, a logarithmic and a hyperbolic rise toward a capture failure at random offsets, the steps inside the bracket fell from 8.3 to 6.9 and from 16.9 to 7.2 on average, and the most steps of one search from 54 and 719 to 17 and 20, in a one-off script not kept in the repository. The pass-fail search of a grid point runs in one job with the other points of its row. The first point searches 32 ps below its pushout figure, and each later point searches 2 ps either side of the pushout figure less the margin that its neighbour measured, because that margin moved by at most 12.6 ps between neighbouring points of dfxtp_2 at tt (run of the baseline, commit bf71383). The Liberty holds the pushout figure, and the pass-fail figure is kept beside it in build/char/CELL/CORNER.json.
 
 Transient windows are sized per point from its ramps and load, and the delay window is doubled, at most three times, until Q is quiet before each measured edge.
+
+A constraint run has a settling window of its own, 3 ns plus the clock ramp and the load's share, where the other windows start from 1.2 ns. The clock's high phase after the first edge, the open phase before the measured edge and the time after it are each at least half of that window, and the measured edge comes at least one window after the first. Internal nodes of the input multiplexers of sdfxbp_1 and edfxtp_1 settle over nanoseconds after a clock edge, so with windows from 1.2 ns their searches at 0.01 ns transitions measured another quantity than the direct-run deck. In release run AE, D hold rise of edfxtp_1 at (0.01 ns, 0.01 ns) was written as -78.85 ps. A one-off probe of the search's stimulus at that offset, under the open history, read a clock-to-Q of 358.57 ps, at the pushout limit, where the direct runs 2 ps either side of it read 322.16 ps and 322.45 ps. SCD setup fall of sdfxbp_1 at the same point was written as 263.56 ps. The same probe ran its stimulus with windows from 1.2, 2, 3 and 4 ns, and the setup read 263.5, 265.0, 265.6 and 266.0 ps, against 265.7 ps interpolated between the direct runs' inside and outside offsets. The probe was a script on the extracted netlists of run AE and is not kept in the repository. The test of tests/test_second_simulation.py that runs both points in the search's code and in the direct-run deck holds each clock-to-Q within 1 ps of the other, and with windows from 3 ns they lay 0.21 ps and 0.09 ps apart. The recovery searches of dfrtp_1 and dfstp_4 take the same window.
 
 Scan and enable pins
 ~~~~~~~~~~~~~~~~~~~~
@@ -603,7 +605,7 @@ Verification
 
 ``signoff run signoff/uglis.toml`` is the sign-off. It reads the libraries with OpenSTA and Yosys, simulates delays, slews, constraints, capacitance and leakage again, compares the tables with the kit's, checks the committed samples and the goals of the locked specification. Only a last line of SIGNOFF PASS is signed off. The project writes no check of its own for what signoff judges.
 
-Four planted faults are built, in five [[fault]] entries of signoff/uglis.toml, and signoff/release.toml holds the same entries against the release build. tests/faults/swapped_constraint.patch makes the writer swap rise_constraint and fall_constraint of the D setup arc, and signoff rebuilds the Liberty on a copy with ``python3 -m uglis.cli liberty``. Its arcs check must fail, and so must the direct-run constraint check below, which the second entry runs on the two setup tables that the fault touches (``--tables setup_rise,setup_fall``), 18 points instead of 36. tests/faults/sqrt_width.patch scales the threshold offset by sqrt(W) instead of 1/sqrt(W), and the hand calculation of tests/test_sensitivity.py must fail on it. tests/faults/swapped_sigma.patch makes the writer swap sigma_type early and late on every ocv_sigma group, and the writer's test on a skewed case, whose late sigma is more than 1.4 times its early sigma, must fail on it. tests/faults/sigma_units.patch writes every sigma in ps in a library whose time unit is ns, and the sigma check below must fail on it. The sigma check itself cannot see the swap: at its points written early and late differ by at most 1.37 ps, under its 2 ps bound, so the swap is caught where the architecture places it, by the writer test. In the signoff runs of runs U, V and W all five entries are caught. The Cinv length fault of the plan waits for its budget.
+Four planted faults are built, in five [[fault]] entries of signoff/uglis.toml, and signoff/release.toml holds the same entries against the release build. tests/faults/swapped_constraint.patch makes the writer swap rise_constraint and fall_constraint of the D setup arc, and signoff rebuilds the Liberty on a copy with ``python3 -m uglis.cli liberty``. Its arcs check must fail, and so must the direct-run constraint check below, which the second entry runs on setup fall alone (``--tables setup_fall``), 9 points instead of 36. Signoff runs each entry's command on a clean copy too, so the entry costs two runs of the check. At every one of the nine points of run AG the written setup rise lay at least 15 ps from setup fall, so the swap moves every point of that table past the check's 2 ps. tests/faults/sqrt_width.patch scales the threshold offset by sqrt(W) instead of 1/sqrt(W), and the hand calculation of tests/test_sensitivity.py must fail on it. tests/faults/swapped_sigma.patch makes the writer swap sigma_type early and late on every ocv_sigma group, and the writer's test on a skewed case, whose late sigma is more than 1.4 times its early sigma, must fail on it. tests/faults/sigma_units.patch writes every sigma in ps in a library whose time unit is ns, and the sigma check below must fail on it. The sigma check itself cannot see the swap: at its points written early and late differ by at most 1.37 ps, under its 2 ps bound, so the swap is caught where the architecture places it, by the writer test. In the signoff runs of runs U, V and W all five entries are caught. The Cinv length fault of the plan waits for its budget.
 
 ``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source, and its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. Each point is one plain deck from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. It holds six transient runs, three under each data history of the section Data histories: the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. The check builds its own stimulus and imports nothing from uglis/measure. Its open history ends the previous data ramp at least 1 ns before the clock edge that captures its value, and its closed history at least 1 ns before the clock falls. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side judges them by the pushout criterion, each history against 1.10 times its own reference. A point passes when the inside run passes under both histories and the outside run fails under one history at least. A correct table holds the worse history, under which its outside run fails, while under the benign history the outside run can pass, and between grid lines the check cannot tell which history the table holds. The report line gives each history's results and reference and names the histories under which the outside run failed. CI checks dfxtp_2, and the release build dfxtp_2 and dfrtp_1. The check gates CI. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, which led to the split grids. On the copy of the CI sample of commit 4d59576 in tests/cases/direct, characterised under one history, 34 of 36 points pass: at hold fall (1.5, 1.5) and (1.4, 1.4) ns the inside run fails under the closed history, with 553.81 ps against a limit of 552.41 ps and 547.04 ps against 545.87 ps, and passes under the open one. One point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) ns 17 s against 11 s with one history.
 

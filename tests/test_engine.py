@@ -79,9 +79,18 @@ def short_run(engine, vdd, index=0):
     return engine.transient(10e-12, stop, ["v(q)"], maximum_step=10e-12, point=f"short run {index}")
 
 
+def first_steps(engine, vdd):
+    """A 50 ps transient with the inputs low; ngspice starts its threads, where it starts any, in the first steps."""
+    stop = 50e-12
+    for source in ("vclk", "vd"):
+        engine.alter_parameter(source, "pwl", Wave(vdd).values(stop))
+    return engine.transient(1e-12, stop, ["v(q)"], maximum_step=1e-12, point="first steps")
+
+
 def threads_after_one_run(folder, guard):
     engine, session = open_session(folder, guard=guard)
-    short_run(engine, session.vdd)
+    # unguarded, a whole short run takes some 40 s on two cores, its threads contending for them
+    first_steps(engine, session.vdd)
     return status("Threads")
 
 

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from uglis.measure import MeasurementError
-from uglis.measure.search import DOUBLINGS, RESOLUTION, least_meeting, least_passing
+from uglis.measure.search import DOUBLINGS, RESOLUTION, SECANT_STEPS, least_meeting, least_passing
 
 HALF_WIDTH = 20e-12
 
@@ -200,3 +200,66 @@ def test_least_meeting_just_past_its_first_bracket_searches_on(threshold):
 def test_without_within_a_first_bracket_is_searched_to_the_resolution():
     search = least_passing(step(3e-12), 0.0, HALF_WIDTH)
     assert not search.within and 3e-12 <= search.value <= 3e-12 + RESOLUTION
+
+
+def metastable(reference, knee, tau):
+    """A clock-to-Q that grows without bound as the offset falls to `knee`, where the cell stops capturing."""
+    return lambda offset: None if offset <= knee else reference + tau * math.log(1 + 2 * tau / (offset - knee))
+
+
+@pytest.mark.parametrize("knee", [-95e-12, -31e-12, 19e-12, 48e-12, 170e-12])
+def test_least_meeting_with_the_crossing_outside_its_first_bracket_converges(knee):
+    reference, tau = 300e-12, 12e-12
+    limit = 1.1 * reference
+    crossing = knee + 2 * tau / (math.exp((limit - reference) / tau) - 1)
+    search = least_meeting(metastable(reference, knee, tau), limit, 0.0, HALF_WIDTH)
+    assert crossing <= search.value <= crossing + RESOLUTION
+    assert search.doublings >= 1
+
+
+def test_least_meeting_with_the_crossing_past_every_doubling_fails_by_name():
+    reference, tau = 300e-12, 12e-12
+    knee = HALF_WIDTH * 2 ** (DOUBLINGS + 1)
+    with pytest.raises(MeasurementError, match=r"no passing value .* \(dfxtp_2 setup_rise\)"):
+        least_meeting(metastable(reference, knee, tau), 1.1 * reference, 0.0, HALF_WIDTH, where="dfxtp_2 setup_rise")
+
+
+@pytest.mark.parametrize("knee", [-17e-12, 4e-12, 15.5e-12])
+def test_least_meeting_on_a_metastable_figure_takes_fewer_steps_than_bisection(knee):
+    reference, tau = 300e-12, 12e-12
+    figure = metastable(reference, knee, tau)
+    limit = 1.1 * reference
+    meeting = least_meeting(figure, limit, 0.0, HALF_WIDTH)
+    bisection = least_passing(lambda offset: figure(offset) is not None and figure(offset) <= limit, 0.0, HALF_WIDTH)
+    assert abs(meeting.value - bisection.value) <= RESOLUTION
+    assert meeting.steps < bisection.steps
+
+
+def flat_then_steep(crossing):
+    # just under the limit of 0 over the whole passing side and far over it below the crossing, where a false
+    # position keeps landing half a resolution inside the passing end
+    return lambda value: -1e-18 if value >= crossing else 1.0
+
+
+@pytest.mark.parametrize("crossing", [-13.37e-12, 0.0, 11.11e-12])
+def test_least_meeting_on_a_flat_stretch_falls_back_to_bisection(crossing):
+    search = least_meeting(flat_then_steep(crossing), 0.0, 0.0, HALF_WIDTH)
+    bisection = least_passing(lambda value: value >= crossing, 0.0, HALF_WIDTH)
+    assert crossing <= search.value <= crossing + RESOLUTION
+    assert search.steps <= bisection.steps * (SECANT_STEPS + 1)
+
+
+def uneven(crossing):
+    # a figure that falls to the limit of 0 at the crossing with a bump, rising again over a stretch above it
+    def figure(value):
+        if value < crossing:
+            return 5e-12 + (crossing - value)
+        return -(value - crossing) + (3e-12 if crossing + 4e-12 < value < crossing + 9e-12 else 0.0) - 1e-15
+    return figure
+
+
+@pytest.mark.parametrize("crossing", [-9e-12, 2e-12])
+def test_least_meeting_on_a_non_monotonic_stretch_still_brackets_the_crossing(crossing):
+    search = least_meeting(uneven(crossing), 0.0, 0.0, HALF_WIDTH)
+    assert crossing <= search.value <= crossing + RESOLUTION
+    assert search.high - search.low <= RESOLUTION

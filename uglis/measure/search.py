@@ -4,6 +4,8 @@ from uglis.measure import MeasurementError
 
 RESOLUTION = 0.1e-12
 DOUBLINGS = 8
+# false-position steps allowed to leave the bracket over half its width before a bisection step
+SECANT_STEPS = 4
 
 
 @dataclass
@@ -67,9 +69,9 @@ def least_passing(passes, centre, half_width, resolution=RESOLUTION, doublings=D
 def least_meeting(measure, limit, centre, half_width, resolution=RESOLUTION, doublings=DOUBLINGS, where="", within=False):
     """Least value at which a falling figure meets `limit`; `measure` returns None where the cell fails.
 
-    Both ends of the bracket are simulated first, as in `least_passing`, `within` included; inside it a secant step
-    is tried where both ends have figures, held at least half a resolution inside the bracket, and a bisection step
-    otherwise.
+    Both ends of the bracket are simulated first, as in `least_passing`, `within` included. Inside it a false-position
+    step with the Illinois rule is taken where both ends have figures, held at least half a resolution inside the
+    bracket, and a bisection step where an end has none or where SECANT_STEPS steps have not halved the bracket.
     """
     if half_width <= 0 or resolution <= 0:
         raise MeasurementError(f"bracket half width and resolution must be positive ({where})")
@@ -114,16 +116,29 @@ def least_meeting(measure, limit, centre, half_width, resolution=RESOLUTION, dou
     moved += count
     if within and moved == 0:
         return Search(None, steps, moved, low, high, True)
+    # the Illinois step: an end kept twice running counts half its excess in the next false position
+    scale = {"low": 1.0, "high": 1.0}
+    moved_last = None
+    widths = [high - low]
     while high - low > resolution:
         low_excess, high_excess = excess(low), excess(high)
-        if low_excess is not None and high_excess is not None and low_excess != high_excess:
-            guess = low + (high - low) * low_excess / (low_excess - high_excess)
+        # bisect where four steps have not halved the bracket, as on a flat or uneven stretch
+        slow = len(widths) > SECANT_STEPS and widths[-1] > 0.5 * widths[-1 - SECANT_STEPS]
+        if low_excess is not None and high_excess is not None and low_excess > high_excess and not slow:
+            low_weight, high_weight = low_excess * scale["low"], high_excess * scale["high"]
+            guess = low + (high - low) * low_weight / (low_weight - high_weight)
             guess = min(max(guess, low + resolution / 2), high - resolution / 2)
         else:
             guess = 0.5 * (low + high)
         steps += 1
-        if passes(guess):
+        side = "high" if passes(guess) else "low"
+        if side == "high":
             high = guess
         else:
             low = guess
+        scale[side] = 1.0
+        if moved_last == side:
+            scale["low" if side == "high" else "high"] *= 0.5
+        moved_last = side
+        widths.append(high - low)
     return Search(high, steps, moved, low, high)
