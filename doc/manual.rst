@@ -736,7 +736,7 @@ Release build
 
 The cache key holds no path of the build folder, so a copy of build/cache in build/release/cache serves the cells that both builds hold.
 
-Run AE is the release with the six cells and the midpoint rule of the section Grids. It began as ``make release WORKERS=6`` on a fresh clone of commit 8e83651 at 18:50, pinned to cores 2 to 7 while runs AF and AG of .ci/run used cores 0 and 1, and was stopped at 20:47 in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` on all eight cores, since the measurement code of the later commits is the same and so are the cache keys, and its characterisation ended at about 22:26. The rounds of midpoint checks held 2,542, 3,082, 8,852, 9,448, 3,598 and 266 jobs, against run AC's 2,542, 3,082, 8,760, 11,028 and 8,672 before it was stopped. No table misses the 2 ps limit between grid points when the refinement stops, and ``uglis liberty`` wrote all seven cells. edfxtp_1 DE hold rise holds 17 by 20 points where run AC reached 31 by 28, and 11 of its intervals keep misses between 1.5 ps and 1.97 ps. The dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The direct-run constraint check then passed 36 of 36 points of dfxtp_2, dfrtp_1 and dfstp_4, but 99 of 108 of sdfxbp_1 and failed points of edfxtp_1, so ``make release`` stopped there, before the sigma check and the signoff run. Every failure lies at the fastest transitions, at (0.01 ns, 0.01 ns) or (0.07 ns, 0.07 ns) and once at (0.01 ns, 1.5 ns). In the hold rise tables of D, SCD and SCE of sdfxbp_1 and in D hold rise and hold fall of edfxtp_1 the outside run passes under every variant, so the written hold lies more than 2 ps above the direct runs' figure there. In SCD setup fall of sdfxbp_1 and D setup fall of edfxtp_1 the inside run, 2 ps above the written value, fails by 0.07 ps to 1.82 ps past its clock-to-Q limit, so the written setup lies more than 2 ps below the direct runs' figure there. The cause is not found. Since a cell is written only with every constraint arc that meets its bounds, lib/release/ and the committed models stay those of run V, and signoff/pending keeps sdfxbp_1 and edfxtp_1 with these misses, dfstp_4 and the release.
+Run AE is the release with the six cells and the midpoint rule of the section Grids. It began as ``make release WORKERS=6`` on a fresh clone of commit 8e83651 at 18:50, pinned to cores 2 to 7 while runs AF and AG of .ci/run used cores 0 and 1, and was stopped at 20:47 in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` on all eight cores, since the measurement code of the later commits is the same and so are the cache keys, and its characterisation ended at about 22:26. The rounds of midpoint checks held 2,542, 3,082, 8,852, 9,448, 3,598 and 266 jobs, against run AC's 2,542, 3,082, 8,760, 11,028 and 8,672 before it was stopped. No table misses the 2 ps limit between grid points when the refinement stops, and ``uglis liberty`` wrote all seven cells. edfxtp_1 DE hold rise holds 17 by 20 points where run AC reached 31 by 28, and 11 of its intervals keep misses between 1.5 ps and 1.97 ps. The dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The direct-run constraint check then passed 36 of 36 points of dfxtp_2, dfrtp_1 and dfstp_4, but 99 of 108 of sdfxbp_1 and failed points of edfxtp_1, so ``make release`` stopped there, before the sigma check and the signoff run. Every failure lies at the fastest transitions, at (0.01 ns, 0.01 ns) or (0.07 ns, 0.07 ns) and once at (0.01 ns, 1.5 ns). In the hold rise tables of D, SCD and SCE of sdfxbp_1 and in D hold rise and hold fall of edfxtp_1 the outside run passes under every variant, so the written hold lies more than 2 ps above the direct runs' figure there. In SCD setup fall of sdfxbp_1 and D setup fall of edfxtp_1 the inside run, 2 ps above the written value, fails by 0.07 ps to 1.82 ps past its clock-to-Q limit, so the written setup lies more than 2 ps below the direct runs' figure there. The cause was the searches' settling window, whose phases of about 0.6 ns at those transitions left internal nodes of the two cells' input multiplexers unsettled (section Measurements, design review C13). Since a cell is written only with every constraint arc that meets its bounds, lib/release/ and the committed models stay those of run V.
 
 The earlier attempts follow. Run Y is ``make release WORKERS=6`` as one command on a fresh clone of commit faf909c, pinned to six cores with ``taskset -c 2-7``, while runs of .ci/run used the other two. Its characterisation finished the first round of full searches after 11 minutes, the first round of midpoint checks after 33 and the second after 83, and it was stopped after 104 minutes in the third round of midpoint checks, at 1,471 of 8,760 jobs, when it could not end within the session. Its cache then held 8,859 job results from 89,869 transients. The results that carry a setting, the searches of the scan and enable pins and of the D pins of sdfxbp_1 and edfxtp_1, took 21.4 transients each against 6.6 for the others. A midpoint check then searched every setting to 0.1 ps, also one whose figure lay far below the written value, as the SCE setup rise setting d0_scd1 does at 143 ps against 267 ps. Since commit 4265d48 such a setting costs the runs at the two ends of the bracket alone (section Scan and enable pins). Run AB, ``make release WORKERS=8`` on a fresh clone of commit 63ef557 with the whole machine otherwise idle, ended the first round of full searches after 8 minutes and the first round of midpoint checks after 22, and was stopped after 37 minutes at 2,971 of the 3,082 jobs of the second, which run Y took 50 minutes for alone. The constraint grids of the seven cells held 6 to 9 points an index after the second round of midpoint checks. A miss is listed only once the rounds' budget is spent, so run Y listed none. Run AC, ``make release WORKERS=8`` as one command on a fresh clone of commit dd5d1cd, used all eight cores but for 54 minutes on cores 2 to 7 beside run AD. It ended the full searches after 8 minutes and the first four rounds of midpoint checks after 20, 47, 99 and 180 minutes, with 2,542, 3,082, 8,760 and 11,028 jobs in those four rounds, and was stopped in the fifth round, of 8,672 jobs. After the fourth round edfxtp_1 DE hold rise held 31 by 28 points, and 21 of its 25 midpoints checked past the cap missed by 12.7 to 13.2 ps. A one-off probe, script not kept, found the figure smooth across those midpoints, but under setting stored1_d0 the open history lay 12.4 to 13.0 ps above the closed one, which the midpoint check then ran alone. Its library and models were replaced by run AE's.
 
