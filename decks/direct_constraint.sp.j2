@@ -1,17 +1,17 @@
-* uglis check-constraints: {{ cell }} {{ corner }} {{ table }}{% if setting %} setting {{ setting }}{% endif %} at CLK {{ clock_slew }} ns and {{ pin }} {{ data_slew }} ns, written {{ written }} ns
-.lib "{{ models }}" {{ section }}
+{% for point in points %}* uglis check-constraints: {{ cell }} {{ corner }} {{ table }}{% if setting %} setting {{ setting }}{% endif %} at CLK {{ point.clock_slew }} ns and {{ pin }} {{ point.data_slew }} ns, written {{ point.written }} ns
+{% endfor %}.lib "{{ models }}" {{ section }}
 .include "{{ netlist }}"
 .temp {{ temperature }}
 .options {{ options }}
 
 vvpwr vpwr 0 {{ vdd }}
 vvgnd vgnd 0 0
-vclk clk 0 pwl({{ histories[0].clock }})
-v{{ net }} {{ net }} 0 pwl({{ histories[0].runs[0].data }})
+vclk clk 0 pwl({{ points[0].histories[0].clock }})
+v{{ net }} {{ net }} 0 pwl({{ points[0].histories[0].runs[0].data }})
 {%- for side, level in static %}
 v{{ side }} {{ side }} 0 {{ level }}
 {%- endfor %}
-{%- for side, wave in histories[0].side %}
+{%- for side, wave in points[0].histories[0].side %}
 v{{ side }} {{ side }} 0 pwl({{ wave }})
 {%- endfor %}
 xdut {{ connections }} {{ cell }}
@@ -21,7 +21,8 @@ cload_{{ output }} {{ output }} 0 {{ load }}
 
 .control
 save v(clk) v(q)
-{%- for history in histories %}
+{%- for point in points %}
+{%- for history in point.histories %}
 alter @vclk[pwl] = [ {{ history.clock }} ]
 {%- for side, wave in history.side %}
 alter @v{{ side }}[pwl] = [ {{ wave }} ]
@@ -39,6 +40,7 @@ meas tran {{ run.name }}_before find v(q) at={{ history.before }}
 meas tran {{ run.name }}_maximum max v(q) from={{ history.before }} to={{ history.end }}
 meas tran {{ run.name }}_minimum min v(q) from={{ history.before }} to={{ history.end }}
 {%- endif %}
+{%- endfor %}
 {%- endfor %}
 {%- endfor %}
 echo {{ marker }}

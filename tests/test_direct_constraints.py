@@ -508,24 +508,48 @@ def test_the_line_names_the_history_whose_outside_run_failed():
 
 def test_check_counts_failed_and_broken_points(monkeypatch, tmp_path):
     corner = config.corner(CORNER)
+    decks = []
 
-    def run_point(point, written, *arguments):
-        if point.name == "hold_fall_clk0.5_d0.5":
-            raise CheckError("no measurement open_inside_end")
-        shares = {"closed": (1.05, 1.2), "open": (1.05, 1.05)}
-        if point.name == "setup_rise_clk0.07_d0.07":
-            shares["closed"] = (1.05, 1.05)
-        return constraints.judge(measured(q_rises(point), shares=shares), variants(q_rises(point)), VDD)
+    def run_points(entries, *arguments):
+        decks.append([point.name for point, _, _ in entries])
+        verdicts = []
+        for point, _, _ in entries:
+            if point.name == "hold_fall_clk0.5_d0.5":
+                verdicts.append(CheckError("open reference run: Q moves 0.5 V at the large offset"))
+                continue
+            shares = {"closed": (1.05, 1.2), "open": (1.05, 1.05)}
+            if point.name == "setup_rise_clk0.07_d0.07":
+                shares["closed"] = (1.05, 1.05)
+            verdicts.append(constraints.judge(measured(q_rises(point), shares=shares), variants(q_rises(point)), VDD))
+        return verdicts
 
-    monkeypatch.setattr(constraints, "run_point", run_point)
+    monkeypatch.setattr(constraints, "run_points", run_points)
     lines = []
     failures = constraints.check(corner, "sky130hd", SAMPLE, NETLIST, tmp_path, report=lines.append)
     assert failures == 2
     assert len(lines) == 37
-    assert "ERROR no measurement open_inside_end" in next(line for line in lines if line.startswith("hold_fall  CLK 0.5  D 0.5"))
+    assert "ERROR open reference run" in next(line for line in lines if line.startswith("hold_fall  CLK 0.5  D 0.5"))
     assert lines[-1] == "34 of 36 points pass, bound 2 ps"
+    # the grid points of each table in one deck and the points between grid lines in another
+    assert sorted(len(deck) for deck in decks) == [4] * 4 + [5] * 4
+    assert all(len({name.split("_clk")[0] for name in deck}) == 1 for deck in decks)
     with pytest.raises(CheckError, match="at most 8"):
         constraints.check(corner, "sky130hd", SAMPLE, NETLIST, tmp_path, processes=9)
+
+
+def test_a_deck_that_fails_fails_each_of_its_points(monkeypatch, tmp_path):
+    def run_points(entries, *arguments):
+        if any(point.name == "hold_fall_clk0.5_d0.5" for point, _, _ in entries):
+            raise CheckError("ngspice ended with status 1")
+        return [constraints.judge(measured(q_rises(point), shares={"closed": (1.05, 1.2), "open": (1.05, 1.05)}),
+                                  variants(q_rises(point)), VDD) for point, _, _ in entries]
+
+    monkeypatch.setattr(constraints, "run_points", run_points)
+    lines = []
+    failures = constraints.check(config.corner(CORNER), "sky130hd", SAMPLE, NETLIST, tmp_path, report=lines.append)
+    broken = [line for line in lines if "ERROR ngspice ended with status 1" in line]
+    assert failures == len(broken) == len(constraints.GRID_POINTS)
+    assert all(line.startswith("hold_fall") and " grid " in line for line in broken)
 
 
 def record_of(liberty, cell=CELL, pins=("D",), label=lambda pin, x, y: ("", "closed")):
@@ -575,14 +599,22 @@ def test_one_grid_point_by_a_real_batch_run(tmp_path):
     assert verdict.passes
 
 
+# both values run in one deck of two points, as the check groups the points of a table
 @pytest.fixture(scope="module")
 def hold_fall_runs(tmp_path_factory):
     """hold_rising fall_constraint at CLK 1.4 and D 1.4 ns at the worse-of value and 3 ps below it."""
     folder = tmp_path_factory.mktemp("hold_fall")
-    return {
-        name: real_run(HOLD_FALL_POINT, written, folder / name)
-        for name, written in (("worse", HOLD_FALL_WORSE), ("lowered", HOLD_FALL_WORSE - 0.003))
-    }
+    corner = config.corner(CORNER)
+    kit = kits.kit("sky130hd")
+    values = {"worse": HOLD_FALL_WORSE, "lowered": HOLD_FALL_WORSE - 0.003}
+    found = constraints.run_points([(HOLD_FALL_POINT, written, None) for written in values.values()], corner,
+                                   kits.read_header(kit, CORNER), kit, NETLIST, folder)
+    assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert "p1_closed_inside_delay" in (folder / "deck.sp").read_text()
+    verdicts = dict(zip(values, found))
+    for name, verdict in verdicts.items():
+        print(constraints.line(HOLD_FALL_POINT, "off-grid", values[name], verdict))
+    return verdicts
 
 
 @pytest.mark.simulation
@@ -619,11 +651,11 @@ def test_the_command_fails_without_a_liberty(tmp_path):
 def test_the_check_runs_only_the_named_tables(monkeypatch, tmp_path):
     seen = []
 
-    def refused(point, *arguments):
-        seen.append(point.table)
+    def refused(entries, *arguments):
+        seen.extend(point.table for point, _, _ in entries)
         raise CheckError("no run in this test")
 
-    monkeypatch.setattr(constraints, "run_point", refused)
+    monkeypatch.setattr(constraints, "run_points", refused)
     lines = []
     failures = constraints.check(config.corner(CORNER), "sky130hd", SAMPLE, NETLIST, tmp_path, report=lines.append,
                                  tables=constraints.table_names("setup_rise,setup_fall"))
@@ -984,14 +1016,17 @@ def test_a_record_of_another_cell_or_without_a_group_is_refused():
 def test_the_check_of_a_scan_flop_runs_every_pin_and_gives_the_held_variant(monkeypatch, tmp_path):
     seen = {}
 
-    def run_point(point, written, corner, header, kit, netlist, folder, cell, held):
-        seen[point.name] = (cell, held)
-        plans = constraints.plans_of(cell, point)
-        variants = [variant for plan in plans for variant in constraints.variants_of(plan)]
-        shares = {variant.label: (1.05, 1.2) for variant in variants}
-        return constraints.judge(figures_of(variants, shares), variants, VDD, held)
+    def run_points(entries, corner, header, kit, netlist, folder, cell):
+        verdicts = []
+        for point, written, held in entries:
+            seen[point.name] = (cell, held)
+            plans = constraints.plans_of(cell, point)
+            variants = [variant for plan in plans for variant in constraints.variants_of(plan)]
+            shares = {variant.label: (1.05, 1.2) for variant in variants}
+            verdicts.append(constraints.judge(figures_of(variants, shares), variants, VDD, held))
+        return verdicts
 
-    monkeypatch.setattr(constraints, "run_point", run_point)
+    monkeypatch.setattr(constraints, "run_points", run_points)
     record = tmp_path / "record.json"
     record.write_text(json.dumps(record_of(kit_liberty(), SCAN, ("D", "SCD", "SCE"), scan_labels)))
     lines = []
@@ -1029,7 +1064,7 @@ def test_a_missing_or_damaged_record_fails_by_name(capsys, monkeypatch, tmp_path
     for source, target in ((SAMPLE, f"lib/{CORNER}/uglis_{CORNER}.lib"), (NETLIST, f"extracted/{CELL}.spice")):
         (tmp_path / target).parent.mkdir(parents=True)
         (tmp_path / target).write_text(source.read_text())
-    monkeypatch.setattr(constraints, "run_point", lambda *arguments: pytest.fail("a point ran"))
+    monkeypatch.setattr(constraints, "run_points", lambda *arguments: pytest.fail("a point ran"))
     path = tmp_path / "char" / CELL / f"{CORNER}.json"
     assert cli.main(["--build", str(tmp_path), "check-constraints", "--corner", CORNER]) == 2
     assert f"{path}: no characterisation record" in capsys.readouterr().err
@@ -1137,3 +1172,30 @@ def test_enable_setup_fall_is_judged_pass_fail_alone(enable_setup_fall):
 def test_enable_setup_fall_passes_inside_under_both_settings(enable_setup_fall):
     assert all(run.inside.passes for run in enable_setup_fall.variants.values())
     assert enable_setup_fall.passes
+
+
+def test_a_deck_of_several_points_holds_each_point_s_runs_under_its_own_names():
+    corner = config.corner(CORNER)
+    kit = kits.kit("sky130hd")
+    entries = [(Point("setup", "fall", 0.5, 0.5), 0.2243), (Point("setup", "fall", 0.01, 1.5), 0.6673)]
+    text = constraints.render_points(entries, corner, Header(), kit, NETLIST)
+    assert text.count("\ntran ") == 12 and text.count("meas tran") == 48 and text.count(".lib ") == 1
+    assert text.startswith("* uglis check-constraints: ") and text.count("* uglis check-constraints: ") == 2
+    control = text.split(".control")[1]
+    for (point, written), tag in zip(entries, ("p0_", "p1_")):
+        for history in HISTORIES:
+            timing = constraints.stimulus(point, Header(), VDD, written, history, tag=tag)
+            assert f"alter @vclk[pwl] = [ {timing['clock']} ]" in control
+            for run in timing["runs"]:
+                assert run["name"].startswith(tag)
+                assert f"meas tran {run['name']}_delay trig v(clk) val=0.9 td={timing['trigger_after']:.9e} " in control
+    names = [name for tag in ("p0_", "p1_") for name in constraints.measurement_names(variants(True), tag)]
+    assert all(f"meas tran {name} " in control for name in names)
+
+
+def test_a_deck_of_two_tables_is_refused():
+    entries = [(Point("setup", "fall", 0.5, 0.5), 0.2243), (Point("setup", "rise", 0.5, 0.5), 0.1)]
+    with pytest.raises(CheckError, match="one deck holds one table"):
+        constraints.render_points(entries, config.corner(CORNER), Header(), kits.kit("sky130hd"), NETLIST)
+    with pytest.raises(CheckError, match="at least one point"):
+        constraints.render_points([], config.corner(CORNER), Header(), kits.kit("sky130hd"), NETLIST)

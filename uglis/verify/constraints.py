@@ -389,8 +389,9 @@ def pwl_text(corners, hold_until):
     return " ".join(f"{on_time_grid(time)} {value:.6g}" for time, value in corners)
 
 
-def stimulus(point, header, vdd, written, history, plan=None):
-    """Clock, constrained pin of the three runs, moving inputs and the measurement moments of one history, in seconds.
+def stimulus(point, header, vdd, written, history, plan=None, tag=""):
+    """Clock, constrained pin of the three runs, moving inputs and the measurement moments of one history, in seconds;
+    `tag` starts the runs' names where a deck holds several points.
 
     A stored setting first writes its value with one clock edge, its preload, and keeps its data pin at that value
     until the clock is high after the first edge of the usual sequence.
@@ -472,7 +473,7 @@ def stimulus(point, header, vdd, written, history, plan=None):
     middle = last + SETTLE
     end = middle + CHECK_GAP
     stop = end + TAIL
-    prefix = Variant(plan.setting, history, plan.before, plan.after).prefix
+    prefix = tag + Variant(plan.setting, history, plan.before, plan.after).prefix
     q_edge = ("rise" if plan.after else "fall") if plan.transition else None
     return {
         "history": history,
@@ -521,38 +522,57 @@ def subcircuit_ports(netlist, cell):
 
 def render(point, written, corner, header, kit, netlist, cell=CELL, setting=None):
     """The deck of one setting of a point: three runs under each history."""
-    plan = plan_of(cell, point, setting)
+    return render_points([(point, written)], corner, header, kit, netlist, cell, setting)
+
+
+def tags(count):
+    """The start of the measurement names of each point of a deck; a deck of one point has none."""
+    return [""] if count == 1 else [f"p{index}_" for index in range(count)]
+
+
+def render_points(entries, corner, header, kit, netlist, cell=CELL, setting=None):
+    """The deck of one setting of the (point, written value) entries of one table: three runs of each point under each
+    history, so that the models load once for them all."""
+    if not entries:
+        raise CheckError("a deck needs at least one point")
+    tables = {point.table for point, _ in entries}
+    if len(tables) != 1:
+        raise CheckError(f"one deck holds one table, not {', '.join(sorted(tables))}")
+    first = entries[0][0]
+    plan = plan_of(cell, first, setting)
     entry = cell_entry(cell)
     ports = subcircuit_ports(netlist, cell)
     connections = " ".join(SUPPLY_NETS.get(port, port.lower()) for port in ports)
     static = [(pin.lower(), f"{level * corner.vdd:g}") for pin, level in sorted(plan.static.items())]
-    variants = []
-    for history in HISTORIES:
-        timing = stimulus(point, header, corner.vdd, written, history, plan)
-        numbers = {key: f"{timing[key]:.9e}" for key in ("trigger_after", "target_after", "before", "middle", "end")}
-        variants.append(dict(
-            numbers, name=history, clock=timing["clock"], runs=timing["runs"], stop=on_time_grid(timing["stop"]),
-            side=sorted((pin.lower(), wave) for pin, wave in timing["side"].items()),
-            q_level=f"{timing['q_level']:.6g}", q_edge=timing["q_edge"],
-        ))
+    points = []
+    for (point, written), tag in zip(entries, tags(len(entries))):
+        variants = []
+        for history in HISTORIES:
+            timing = stimulus(point, header, corner.vdd, written, history, plan, tag)
+            numbers = {key: f"{timing[key]:.9e}" for key in ("trigger_after", "target_after", "before", "middle", "end")}
+            variants.append(dict(
+                numbers, name=history, clock=timing["clock"], runs=timing["runs"], stop=on_time_grid(timing["stop"]),
+                side=sorted((pin.lower(), wave) for pin, wave in timing["side"].items()),
+                q_level=f"{timing['q_level']:.6g}", q_edge=timing["q_edge"],
+            ))
+            clock_level = f"{timing['clock_level']:.6g}"
+        points.append(dict(clock_slew=f"{point.clock_slew:g}", data_slew=f"{point.data_slew:g}",
+                           written=f"{written:.7g}", histories=variants))
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined)
     return environment.get_template("direct_constraint.sp.j2").render(
         cell=cell,
         corner=corner.name,
-        table=point.table,
+        table=first.table,
         setting=plan.setting,
-        pin=point.pin,
-        net=point.pin.lower(),
-        clock_slew=f"{point.clock_slew:g}",
-        data_slew=f"{point.data_slew:g}",
-        written=f"{written:.7g}",
+        pin=first.pin,
+        net=first.pin.lower(),
+        points=points,
         models=kit.models,
         section=corner.process,
         netlist=Path(netlist).resolve(),
         temperature=f"{corner.temp:g}",
         options=OPTIONS,
         vdd=f"{corner.vdd:g}",
-        histories=variants,
         transition=plan.transition,
         connections=connections,
         static=static,
@@ -560,13 +580,13 @@ def render(point, written, corner, header, kit, netlist, cell=CELL, setting=None
         load=f"{LOAD:.6e}",
         step=f"{MAXIMUM_STEP:.6e}",
         maximum_step=f"{MAXIMUM_STEP:.6e}",
-        clock_level=f"{timing['clock_level']:.6g}",
+        clock_level=clock_level,
         marker=MARKER,
     )
 
 
-def measurement_names(variants):
-    return [f"{variant.prefix}_{run}_{figure}" for variant in variants for run in RUNS
+def measurement_names(variants, tag=""):
+    return [f"{tag}{variant.prefix}_{run}_{figure}" for variant in variants for run in RUNS
             for figure in (FIGURES if variant.transition else STAYING_FIGURES)]
 
 
@@ -699,15 +719,38 @@ def run_deck(text, folder, names):
 
 def run_point(point, written, corner, header, kit, netlist, folder, cell=CELL, held=None):
     """One deck for each setting of the point's pin, in a folder of its own where the setting has a name."""
-    measured = {}
+    verdict = run_points([(point, written, held)], corner, header, kit, netlist, folder, cell)[0]
+    if isinstance(verdict, CheckError):
+        raise verdict
+    return verdict
+
+
+def run_points(entries, corner, header, kit, netlist, folder, cell=CELL):
+    """The verdicts of the (point, written value, held variant) entries of one table, from one deck for each setting of
+    its pin, in a folder of its own where the setting has a name. A point whose runs cannot be judged gets its error in
+    place of a verdict; a deck that fails raises for all its points."""
+    points = [point for point, _, _ in entries]
+    if len({point.table for point in points}) != 1:
+        raise CheckError("the points of one deck belong to one table")
+    measured = [{} for _ in entries]
     variants = []
-    for setting, plan in zip(settings_of(cell, point.pin), plans_of(cell, point)):
-        text = render(point, written, corner, header, kit, netlist, cell, setting)
+    for setting, plan in zip(settings_of(cell, points[0].pin), plans_of(cell, points[0])):
+        text = render_points([(point, written) for point, written, _ in entries], corner, header, kit, netlist, cell,
+                             setting)
         mine = variants_of(plan)
         place = Path(folder) / plan.setting if plan.setting else Path(folder)
-        measured.update(run_deck(text, place, measurement_names(mine)))
+        marks = tags(len(entries))
+        found = run_deck(text, place, [name for tag in marks for name in measurement_names(mine, tag)])
+        for values, tag in zip(measured, marks):
+            values.update({name[len(tag):]: value for name, value in found.items() if name.startswith(tag)})
         variants += mine
-    return judge(measured, variants, corner.vdd, held)
+    verdicts = []
+    for values, (_, _, held) in zip(measured, entries):
+        try:
+            verdicts.append(judge(values, variants, corner.vdd, held))
+        except CheckError as error:
+            verdicts.append(error)
+    return verdicts
 
 
 def describe(run):
@@ -797,20 +840,30 @@ def check(corner, kit_name, liberty, netlist, folder, cell=CELL, processes=PROCE
         value = written_value(table, point)
         label, note = held_at(held, point, value)
         work.append((point, value, "grid" if on_grid(table, point) else "off-grid", label, note))
+    # the grid points of a table in one deck and its points between grid lines in another, so that the models load
+    # twice a table and not once a point
+    decks = {}
+    for item in work:
+        decks.setdefault((item[0].table, item[2]), []).append(item)
     failures = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
         futures = [
-            pool.submit(run_point, point, value, corner, header, kit, netlist, Path(folder) / point.name, cell, label)
-            for point, value, _, label, _ in work
+            pool.submit(run_points, [(point, value, label) for point, value, _, label, _ in items], corner, header, kit,
+                        netlist, Path(folder) / f"{table}_{grid}", cell)
+            for (table, grid), items in decks.items()
         ]
-        for (point, value, grid, _, note), future in zip(work, futures):
+        # the decks follow the order of the work, grid points before the others in each table
+        for items, future in zip(decks.values(), futures):
             try:
-                verdict = future.result()
+                found = future.result()
             except (CheckError, OSError, ValueError) as error:
-                failures += 1
-                report(line(point, grid, value, error=error))
-                continue
-            failures += not verdict.passes
-            report(line(point, grid, value, verdict, note=note))
+                found = [error] * len(items)
+            for (point, value, grid, _, note), verdict in zip(items, found):
+                if isinstance(verdict, Exception):
+                    failures += 1
+                    report(line(point, grid, value, error=verdict))
+                    continue
+                failures += not verdict.passes
+                report(line(point, grid, value, verdict, note=note))
     report(f"{len(work) - failures} of {len(work)} points pass, bound {MARGIN * 1e12:g} ps")
     return failures
