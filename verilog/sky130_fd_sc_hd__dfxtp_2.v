@@ -19,8 +19,8 @@ module sky130_fd_sc_hd__dfxtp_2 (CLK, D, Q);
 
     specify
         (posedge CLK => (Q +: D)) = (0.333815, 0.349709);
-        $setuphold(posedge CLK, posedge D, 0.071607, -0.038724, notifier);
-        $setuphold(posedge CLK, negedge D, 0.124224, -0.046655, notifier);
+        $setuphold(posedge CLK, posedge D, 0.071656, -0.038841, notifier);
+        $setuphold(posedge CLK, negedge D, 0.124186, -0.046752, notifier);
         $width(posedge CLK, 0.176312, 0, notifier);
         $width(negedge CLK, 0.248365, 0, notifier);
     endspecify
