@@ -420,7 +420,7 @@ Measurements
 
 Constraints are measured with a 0.5 fF load on every output. The rise_constraint of a setup or hold table belongs to a rising constrained pin, and index_1 is the CLK transition, index_2 the constrained pin's transition. A flip-flop run first writes the stored value with one clock edge, then makes the measured edge. An input with no wave of its own in a run is held at the level that leaves the cell free to clock: RESET_B and SET_B high, SCE and SCD low, DE high. A delay of one output of sdfxbp_1 is measured with that output at the table's load and the other at 0.5 fF, the kit's smallest load index. CLK to Q and Q_N of sdfxbp_1 are measured with SCE and SCD low. A one-off probe at three points of those tables (10 ps and 0.5 fF, 0.5 ns and 23.4 fF, 1.5 ns and 159 fF) moved SCD high, or captured SCD with SCE high and D at either level, and every delay lay within 2.0 ps of the written side state's.
 
-A search verifies a failing and a passing offset by simulation before it starts, moving an end that does not verify outward by doubling its distance from the centre, at most 8 times, and then closes the bracket to 0.1 ps. The pushout search takes false-position steps held half a resolution inside the bracket, and bisects where the cell fails at an end. An end that stays twice running counts half its excess in the next step (the Illinois rule), and where four steps have not halved the bracket the next one bisects. Without the Illinois rule the false position kept landing half a resolution inside the end that had passed, so a figure that rose steeply only near the capture failure took tens of steps. On 2,000 made-up figures of each of two forms of a flip-flop's pushout, a logarithmic and a hyperbolic rise toward a capture failure at random offsets, the steps inside the bracket fell from 8.3 to 6.9 and from 16.9 to 7.2 on average, and the most steps of one search from 54 and 719 to 17 and 20, in a one-off script not kept in the repository. The pass-fail search of a grid point runs in one job with the other points of its row. The first point searches 32 ps below its pushout figure, and each later point searches 2 ps either side of the pushout figure less the margin that its neighbour measured, because that margin moved by at most 12.6 ps between neighbouring points of dfxtp_2 at tt (run of the baseline, commit bf71383). The Liberty holds the pushout figure, and the pass-fail figure is kept beside it in build/char/CELL/CORNER.json.
+A search verifies a failing and a passing offset by simulation before it starts, moving an end that does not verify outward by doubling its distance from the centre, at most 8 times, and then closes the bracket to 0.1 ps. The pushout search takes false-position steps held half a resolution inside the bracket, and bisects where the cell fails at an end. An end that stays twice running counts half its excess in the next step (the Illinois rule), and where four steps have not halved the bracket the next one bisects. Without the Illinois rule the false position kept landing half a resolution inside the end that had passed, so a figure that rose steeply only near the capture failure took tens of steps. On 2,000 made-up figures of each of two forms of a flip-flop's pushout, a logarithmic and a hyperbolic rise toward a capture failure at random offsets, the steps inside the bracket fell from 8.3 to 6.9 and from 16.9 to 7.2 on average, and the most steps of one search from 54 and 719 to 17 and 20, in a one-off script not kept in the repository. In the CI build the constraint runs of dfxtp_2 fell less, from 18,868 for 2,402 points in run AI to 18,465 for 2,401 in run AM, 7.86 to 7.69 a point, and the pulse-width runs were 1,423 in runs AG and AM. The pass-fail search of a grid point runs in one job with the other points of its row. The first point searches 32 ps below its pushout figure, and each later point searches 2 ps either side of the pushout figure less the margin that its neighbour measured, because that margin moved by at most 12.6 ps between neighbouring points of dfxtp_2 at tt (run of the baseline, commit bf71383). The Liberty holds the pushout figure, and the pass-fail figure is kept beside it in build/char/CELL/CORNER.json.
 
 Transient windows are sized per point from its ramps and load, and the delay window is doubled, at most three times, until Q is quiet before each measured edge.
 
@@ -640,12 +640,12 @@ These rules come from the design review (doc/design_review.rst) and bind the par
 Results of the CI build
 -----------------------
 
-The runs below give the figures of this release. Run AG is .ci/run on a fresh clone of commit 4c1ad8d with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AE used the other six. It ended with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. Its signoff failed the rebuilt check alone, because the new rule splits fewer intervals and the committed samples were those of the old grids. The library, models, grid report and kit report of run AF are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AG rebuilt them unchanged and gave the results below. Its Monte Carlo and sensitivity stages were gone from CI, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
+The runs below give the figures of this release. Run AM is .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AN used the other six. It took 2,805 s, and its signoff failed the rebuilt check alone, because the settling window of the section Measurements moved the constraint values and the committed samples were those of run AF. The library, models, grid report and kit report of run AM are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AO, the same on commit db3b3ef, rebuilt them unchanged and gave the results below. It ended with exit status 0 after 2,797 s, SIGNOFF OPEN. Run AG is the same on commit 4c1ad8d, which rebuilt run AF's samples unchanged, with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. The Monte Carlo and sensitivity stages were gone from CI in run AG, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check of signoff (run AG)
+   * - Check of signoff (run AO)
      - Result
    * - lock
      - 2 of 2 items pass; the clone had a copy of shared/ beside it
@@ -660,7 +660,7 @@ The runs below give the figures of this release. Run AG is .ci/run on a fresh cl
    * - reference, delay and slew median against the kit
      - 5.542% at tt_025C_1v80 (pass, bound 10%)
    * - goals, constraint median against the kit
-     - 11.201% at tt_025C_1v80 (pass, bound 20%)
+     - 11.438% at tt_025C_1v80 (pass, bound 20%)
    * - faults
      - 5 of 5 entries caught
    * - verdict
@@ -669,18 +669,18 @@ The runs below give the figures of this release. Run AG is .ci/run on a fresh cl
 .. list-table::
    :header-rows: 1
 
-   * - Own check or report (run AG)
+   * - Own check or report (run AO)
      - Result
    * - unit tests
-     - 1,204 passed, with 10 expected failures, every one named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``)
+     - 1,223 passed, with 10 expected failures, every one named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``)
    * - direct-run constraint check, dfxtp_2, both histories
      - 36 of 36 points pass at 2 ps either side of the written value
    * - sigma check, dfxtp_2 and inv_1
      - PASS: 34 of 34 gated comparisons within 2 ps or 10%, none with a miss probability of 1% or more; the largest is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), +1.031 ps against 2 ps (miss probability 0.1%); the 6 comparisons that are not gated lie within the bound, the largest -1.085 ps
    * - kit report, median against the kit by class
-     - delays 5.754% (278 entries), slews 5.326% (278), constraints 11.201% (447, min_pulse_width included)
+     - delays 5.754% (278 entries), slews 5.326% (278), constraints 11.438% (458, min_pulse_width included)
    * - grids
-     - the D setup and hold grids of dfxtp_2 hold 9 to 12 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.96 ps (setup_rising fall at (0.625, 0.07125) ns), listed in signoff/pending
+     - the D setup and hold grids of dfxtp_2 hold 9 to 13 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.79 ps (min_pulse_width rise at 0.101875 ns), listed in signoff/pending
 
 Run T, doc/histories_tt_025C_1v80.txt, searched both histories in full at 29 points of each D table of dfxtp_2. Setup fall was larger under the closed history at all 29, by 0.52 to 1.34 ps, and hold fall at 17, by up to 2.24 ps at (1.4 ns, 1.4 ns), while the other 12 lay within 0.3 ps. In the rise tables the two histories lay within 0.32 ps of each other, the open history above by more than 0.3 ps at two points of setup rise. At the direct-run check's nine points the closed history was larger by 0.57 to 1.34 ps in setup fall and by up to 2.24 ps in hold fall, and the rise tables differed by at most 0.24 ps.
 
@@ -772,58 +772,58 @@ Budget
 
 CI must end within 60 minutes on two cores. The architecture sets the budget on the machine of run W, 40 minutes for every step, and today's stages have 29 of them: unit tests 3, nominal characterisation 14, LVF 3, direct runs 4, sigma check 2 and signoff with its faults 3. Each stage scales to another machine by its own unit cost, which the benchmark line at the start of .ci/run gives (``make benchmark REPEATS=1``): a model load in the engine, a 3 ns transient of dfxtp_2, a constraint-search transient, a batch ``ngspice -b`` run of one direct-run deck, and a Monte Carlo draw. The command reads its own line back, and a benchmark that cannot run or whose line lacks a cost fails CI.
 
-Run AG, .ci/run on a fresh clone of commit 4c1ad8d with an empty HOME, pinned to cores 0 and 1 with ``taskset -c 0,1`` while the release run AE used the other six, took 3,047 s (50.8 minutes) and ended with exit status 0, SIGNOFF OPEN. Its benchmark line was
+Run AM, .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to cores 0 and 1 with ``taskset -c 0,1`` while the release run AN used the other six, took 2,805 s (46.8 minutes). Its benchmark line was
 
 .. code-block:: text
 
-   benchmark: load 5.7205 s, transient 0.3664 s, search 0.3647 s, batch 15.7937 s, draw 0.0774 s
+   benchmark: load 4.1097 s, transient 0.1894 s, search 0.1836 s, batch 18.1626 s, draw 0.1483 s
 
-The search transient of that one-repeat line is twice the mean of the characterisation's own search transients in the same run, 0.166 s, and a three-repeat benchmark on core 7 during run AE gave 0.188 s, so one repeat on a loaded machine is a coarse figure. The table gives each stage of run AG as its counted work times its unit cost on two cores, beside the measured time. The unit costs are the job records' own where they exist (build/char/costs.json) and the benchmark line's otherwise.
+The table gives each stage of run AM as its counted work times its unit cost on two cores, beside the measured time. The unit costs are the job records' own where they exist (build/char/costs.json) and the benchmark line's otherwise. A batch deck of the direct-run check with one point spends 44% of its time loading the models, a share taken from runs AI and AM, which ran the same 216 transients in 36 decks in 283 s and in 8 decks in 186 s, each with three processes on two cores. On run AM's benchmark line that is a load of about 8 s and six transients of about 1.7 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage of run AG
+   * - Stage of run AM
      - Counted work
      - Unit cost
      - Work times cost on 2 cores (s)
      - Measured (s)
      - Budget on 2 cores, reference machine
    * - unit tests
-     - 1,204 tests in two processes
+     - 1,233 tests in two processes
      - measured
      -
-     - 241
+     - 223
      - 3 min
    * - characterise
-     - 18,403 constraint-search transients of dfxtp_2, 1,423 pulse-width, 205 clock-to-Q and 436 others
-     - 0.166 s a search transient, 0.148 s a pulse-width run, 0.362 s a clock-to-Q run (job records)
-     - 1,669
-     - 1,697
+     - 18,465 constraint-search transients of dfxtp_2 (2,401 points), 1,423 pulse-width, 205 clock-to-Q and 436 others
+     - 0.173 s a search transient, 0.141 s a pulse-width run, 0.358 s a clock-to-Q run (job records)
+     - 1,740
+     - 1,771
      - 14 min
    * - lvf monte carlo
      - 1,000 draws of dfxtp_2 and 1,000 of inv_1, each a draw and a delay run
-     - 0.077 s a draw, 0.362 s a dfxtp_2 delay run
-     - 220 for dfxtp_2
-     - 247
+     - 0.148 s a draw, 0.358 s a dfxtp_2 delay run
+     - 253 for dfxtp_2
+     - 254
      - 3 min
    * - constraint check
-     - 36 batch decks of dfxtp_2, six transients each
-     - 15.8 s a batch run
-     - 284
-     - 293
+     - 8 batch decks of dfxtp_2 holding 36 points, 8 model loads and 216 transients
+     - 18.2 s a one-point batch deck, about 8 s of it the load
+     - 216
+     - 186
      - 4 min
    * - sigma check
      - 400 fresh draws of dfxtp_2 and 600 of inv_1
-     - 0.077 s a draw, 0.362 s a dfxtp_2 delay run
-     - 88 for dfxtp_2
-     - 147
+     - 0.148 s a draw, 0.358 s a dfxtp_2 delay run
+     - 101 for dfxtp_2
+     - 136
      - 2 min
    * - signoff run, five faults
-     - its own checks, and 18 batch decks in the direct-run fault
-     - 15.8 s a batch run for the fault
-     - 142 for the fault's decks
-     - 346
+     - its own checks, and 4 batch decks of 4 or 5 points in the direct-run fault, 4 model loads and 108 transients
+     - 18.2 s a one-point batch deck, about 8 s of it the load
+     - 108 for the fault's decks
+     - 159
      - 3 min
    * - benchmark, install, extract, liberty, verilog, reports
      -
@@ -835,10 +835,14 @@ The search transient of that one-repeat line is twice the mean of the characteri
      -
      -
      -
-     - 3,047
+     - 2,805
      - 29 min for the six stages above
 
-Today's six stages took 2,971 s in run AG against their 29 minutes (1,740 s) on the reference machine, so CI does not meet its target yet (row ``plan:ci:time``). The characterisation is the largest part, and halving its constraint-search transients, which the repair plans, is not built. The reports that gate nothing, the Monte Carlo report and the sensitivity report, now run in ``make release`` and no longer in CI, which saved 226 s against run AF.
+Run AO, on commit db3b3ef in the same way, took 2,797 s and ended with exit status 0. Its benchmark line read ``load 5.4777 s, transient 0.2088 s, search 0.2013 s, batch 12.3270 s, draw 0.1392 s``, and its six stages took 2,725 s, with the characterisation at 1,759 s, the constraint check at 242 s and the signoff run at 132 s.
+
+Today's six stages took 2,729 s in run AM against their 29 minutes (1,740 s) on the reference machine, so CI does not meet its target yet (row ``plan:ci:time``). Against run AI, commit ea599ce with the settling window but before the Illinois steps and the grouped decks, the characterisation fell from 1,901 s to 1,771 s and its constraint-search transients from 18,868 to 18,465, 2.1% fewer, on nearly the same points (2,402 and 2,401). The constraint check fell from 283 s to 186 s and the signoff run from 367 s to 159 s, because the direct-run check loads the models twice a table and not once a point. The characterisation is still the largest part, and the halving of its constraint-search transients that the repair plans is not reached. The reports that gate nothing, the Monte Carlo report and the sensitivity report, run in ``make release`` and not in CI, which saved 226 s against run AF.
+
+Run AG, .ci/run on a fresh clone of commit 4c1ad8d in the same way beside the release run AE, took 3,047 s (50.8 minutes). Its benchmark line read ``load 5.7205 s, transient 0.3664 s, search 0.3647 s, batch 15.7937 s, draw 0.0774 s``, and its search transient was twice the mean of the characterisation's own search transients in the same run, 0.166 s, so one repeat on a loaded machine is a coarse figure. Its six stages took 2,971 s, with 18,403 constraint-search transients in 1,697 s, a constraint check of 36 one-point decks in 293 s and a signoff run of 346 s. Run AI, on commit ea599ce, took 3,196 s and ended with exit status 1, its signoff failing the rebuilt check alone. Its stage times were install 6 s, extract 6 s, benchmark 28 s, unit tests 203 s, characterise 1,901 s, lvf 239 s, liberty 5 s, verilog 4 s, constraint check 283 s, sigma check 144 s, grid report 5 s, signoff run 367 s (faults 360 s) and kit report 5 s, and its benchmark line read ``load 3.6717 s, transient 0.1753 s, search 0.1830 s, batch 9.4459 s, draw 0.0776 s``. Its build folder and log were lost when the machine restarted, and these figures were taken from the log before.
 
 Run AF, on commit 8e83651 with the midpoint rule of the section Grids, ran 2,310 constraint points of dfxtp_2 in 18,403 transients where run AD ran 2,752 in 16,865. Fewer intervals are split, and a midpoint that lies within its bound costs five runs instead of three.
 
