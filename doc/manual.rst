@@ -682,6 +682,8 @@ The runs below give the figures of this release. Run AM is .ci/run on a fresh cl
    * - grids
      - the D setup and hold grids of dfxtp_2 hold 9 to 13 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.79 ps (min_pulse_width rise at 0.101875 ns), listed in signoff/pending
 
+Run AP is ``make liberty WORKERS=2`` on a fresh clone of commit ea599ce, the commit of run AI, on cores 0 and 1 shared with the release run AN. It made run AI's characterisation again, 2,402 constraint points of dfxtp_2 in 18,868 transients, and its Liberty stands for the build before the Illinois steps of the section Measurements and the grouped decks of the direct-run check. Against it, the setup, hold and pulse-width tables of dfxtp_2 in run AM have the same grids, but for one index of setup_rising fall that a kink placed at 0.2988 ns, where run AP placed it at 0.2993 ns. At the 447 grid points that both builds hold, every written value of run AM lies within 0.086 ps of run AP's, and at the 11 points of that index within 0.086 ps of run AP's table read bilinearly. The largest move is at setup_rising fall (0.255 ns, 0.1325 ns), 0.086 ps lower. The comparison was a one-off script on the project's Liberty reader and uglis/tables.py, not kept in the repository. The settling window of the section Measurements, which came before, moved the values of run AF by up to 0.814 ps at the grid points that run AF and run AM both hold, at hold_rising rise (0.01 ns, 0.01 ns).
+
 Run T, doc/histories_tt_025C_1v80.txt, searched both histories in full at 29 points of each D table of dfxtp_2. Setup fall was larger under the closed history at all 29, by 0.52 to 1.34 ps, and hold fall at 17, by up to 2.24 ps at (1.4 ns, 1.4 ns), while the other 12 lay within 0.3 ps. In the rise tables the two histories lay within 0.32 ps of each other, the open history above by more than 0.3 ps at two points of setup rise. At the direct-run check's nine points the closed history was larger by 0.57 to 1.34 ps in setup fall and by up to 2.24 ps in hold fall, and the rise tables differed by at most 0.24 ps.
 
 At the kit's own 7 by 7 grid, clock-to-Q of dfxtp_2 lies 4.1%, 14.1% and 18.0% from the kit at the median (tt, ss, ff) with the models that signoff simulates, libs.tech/combined, and 5.9%, 4.0% and 8.3% with the models of libs.tech/ngspice; for inv_1 the figures are 8.9%, 18.8% and 23.8%, and 14.2%, 16.3% and 11.8%. These come from a one-off run of the first slice at the kit's grid, not kept in the repository. The sign-off requires libs.tech/combined and judges within 5% of its own runs, so no table can meet both. The medians of the left-out corners, 17.455% at ss_100C_1v60 and 22.673% at ff_n40C_1v95, come from run C of the first slice, the last that wrote them, and were not measured again.
