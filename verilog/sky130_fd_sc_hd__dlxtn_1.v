@@ -21,8 +21,8 @@ module sky130_fd_sc_hd__dlxtn_1 (D, GATE_N, Q);
     specify
         (D => Q) = (0.375505, 0.273833);
         (negedge GATE_N => (Q +: D)) = (0.459639, 0.310356);
-        $setuphold(posedge GATE_N, posedge D, 0.17062, -0.159276, notifier);
-        $setuphold(posedge GATE_N, negedge D, 0.137836, -0.130117, notifier);
+        $setuphold(posedge GATE_N, posedge D, 0.170651, -0.159276, notifier);
+        $setuphold(posedge GATE_N, negedge D, 0.137852, -0.130117, notifier);
         $width(negedge GATE_N, 0.252321, 0, notifier);
     endspecify
 endmodule
