@@ -403,4 +403,4 @@ The review after the first landing brought the cases C1, C4, C5 and C8 to C11. C
      - In release run AE the direct-run check failed 9 points of sdfxbp_1 and 4 of edfxtp_1, all at 0.01 ns and 0.07 ns transitions. D, SCD and SCE hold rise of sdfxbp_1 and D hold of edfxtp_1 were written over 2 ps above the direct runs' figure, and SCD setup fall of sdfxbp_1 and D setup fall of edfxtp_1 below it. The searches' phases came from a 1.2 ns window and were about 0.6 ns long at those transitions, and internal nodes of the two cells' input multiplexers had not settled.
      - high
      - Constraint and recovery runs settle from a 3 ns window (manual, Measurements).
-     - tests/test_second_simulation.py, the search's runs against the direct-run deck at the fastest point of edfxtp_1 D hold rise and of sdfxbp_1 SCD setup fall, and release run AH.
+     - tests/test_second_simulation.py, the search's runs against the direct-run deck at the fastest point of edfxtp_1 D hold rise and of sdfxbp_1 SCD setup fall, and release run AN, whose direct-run check passed every point of the five flip-flops.

@@ -607,9 +607,9 @@ Verification
 
 Four planted faults are built, in five [[fault]] entries of signoff/uglis.toml, and signoff/release.toml holds the same entries against the release build. tests/faults/swapped_constraint.patch makes the writer swap rise_constraint and fall_constraint of the D setup arc, and signoff rebuilds the Liberty on a copy with ``python3 -m uglis.cli liberty``. Its arcs check must fail, and so must the direct-run constraint check below, which the second entry runs on setup fall alone (``--tables setup_fall``), 9 points instead of 36. Signoff runs each entry's command on a clean copy too, so the entry costs two runs of the check. At every one of the nine points of run AG the written setup rise lay at least 15 ps from setup fall, so the swap moves every point of that table past the check's 2 ps. tests/faults/sqrt_width.patch scales the threshold offset by sqrt(W) instead of 1/sqrt(W), and the hand calculation of tests/test_sensitivity.py must fail on it. tests/faults/swapped_sigma.patch makes the writer swap sigma_type early and late on every ocv_sigma group, and the writer's test on a skewed case, whose late sigma is more than 1.4 times its early sigma, must fail on it. tests/faults/sigma_units.patch writes every sigma in ps in a library whose time unit is ns, and the sigma check below must fail on it. The sigma check itself cannot see the swap: at its points written early and late differ by at most 1.37 ps, under its 2 ps bound, so the swap is caught where the architecture places it, by the writer test. In the signoff runs of runs U, V and W all five entries are caught. The Cinv length fault of the plan waits for its budget.
 
-``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source, and its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. The decks are plain decks from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. A point has six transient runs, three under each data history of the section Data histories: the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. The grid points of a table run in one deck and its points between grid lines in another, so that ngspice loads the models twice a table and setting, not once a point, and the measurement names of such a deck start with the point's place in it, p0_ to p4_. A point whose runs cannot be judged is an error on its own line, and a deck that fails is an error on the line of each of its points. The check builds its own stimulus and imports nothing from uglis/measure. Its open history ends the previous data ramp at least 1 ns before the clock edge that captures its value, and its closed history at least 1 ns before the clock falls. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side judges them by the pushout criterion, each history against 1.10 times its own reference. A point passes when the inside run passes under both histories and the outside run fails under one history at least. A correct table holds the worse history, under which its outside run fails, while under the benign history the outside run can pass, and between grid lines the check cannot tell which history the table holds. The report line gives each history's results and reference and names the histories under which the outside run failed. CI checks dfxtp_2, and the release build dfxtp_2 and dfrtp_1. The check gates CI. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, which led to the split grids. On the copy of the CI sample of commit 4d59576 in tests/cases/direct, characterised under one history, 34 of 36 points pass: at hold fall (1.5, 1.5) and (1.4, 1.4) ns the inside run fails under the closed history, with 553.81 ps against a limit of 552.41 ps and 547.04 ps against 545.87 ps, and passes under the open one. One point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) ns 17 s against 11 s with one history.
+``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source, and its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. The decks are plain decks from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. A point has six transient runs, three under each data history of the section Data histories: the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. The grid points of a table run in one deck and its points between grid lines in another, so that ngspice loads the models twice a table and setting, not once a point, and the measurement names of such a deck start with the point's place in it, p0_ to p4_. A point whose runs cannot be judged is an error on its own line, and a deck that fails is an error on the line of each of its points. The check builds its own stimulus and imports nothing from uglis/measure. Its open history ends the previous data ramp at least 1 ns before the clock edge that captures its value, and its closed history at least 1 ns before the clock falls. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side judges them by the pushout criterion, each history against 1.10 times its own reference. A point passes when the inside run passes under both histories and the outside run fails under one history at least. A correct table holds the worse history, under which its outside run fails, while under the benign history the outside run can pass, and between grid lines the check cannot tell which history the table holds. The report line gives each history's results and reference and names the histories under which the outside run failed. CI checks dfxtp_2, and the release build the five flip-flops. The check gates CI. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, which led to the split grids. On the copy of the CI sample of commit 4d59576 in tests/cases/direct, characterised under one history, 34 of 36 points pass: at hold fall (1.5, 1.5) and (1.4, 1.4) ns the inside run fails under the closed history, with 553.81 ps against a limit of 552.41 ps and 547.04 ps against 545.87 ps, and passes under the open one. One point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) ns 17 s against 11 s with one history.
 
-The check also covers every constrained pin of the three newer flip-flops: D of dfstp_4, D, SCD and SCE of sdfxbp_1, and D and DE of edfxtp_1. A pin is run under each of its settings in uglis/cells.py and under both data histories, so a point of SCE or DE has four variants, in two decks of one setting each. Every input other than CLK and the constrained pin has its own source: a DC level for a held input or a setting's level, and a PWL wave for D in a stored setting of DE. A stored setting first writes its value with one clock edge, with D at the stored value and DE high. D stays at that value through the first clock edge of the usual sequence and then moves, with a 0.01 ns transition, in the middle of the clock's high phase. Q's old and new values come from the cell's next_state, so under SCE setup rise Q rises in the setting d0_scd1 and falls in d1_scd0. Where the measured edge leaves Q as it was (DE setup fall and DE hold rise), there is no clock-to-Q. There ``meas`` prints the maximum and minimum of Q from the measured clock edge to the end of the window, and a run passes when Q stays within 10% of vdd of its level. The reference run at the large offset must stay there too, or the point is an error. Every output carries 0.5 fF, Q_N of sdfxbp_1 included, and the subcircuit's ports must be exactly the cell's inputs, outputs and supplies. A point passes when the inside run passes under every variant and the outside run fails under one variant at least. At a grid point the check reads from build/char/CELL/CORNER.json which setting and history the table holds, and the outside run must fail under that variant (design review, finding 27). Where the record's value is not the written one, the line says so and that rule is not applied. The D tables keep their names (setup_rise and so on), and the tables of the other pins carry the pin's name first, as SCE_setup_rise. ``--pins`` selects pins, ``--processes`` runs up to 8 ngspice processes (3 by default), and ``--record`` names another characterisation record. On this machine one point took 10 to 19 s for one setting of sdfxbp_1 and 20 to 53 s for the two settings of SCE. A full check of sdfxbp_1, 144 decks, therefore takes about 38 core-minutes, some 13 minutes with 3 processes. The tests in tests/test_direct_constraints.py run the check at (0.01 ns, 0.01 ns) on SCE setup rise of sdfxbp_1 and on DE hold fall and DE setup fall of edfxtp_1, judged on figures of the measurement code, and each passes inside under every variant and fails outside under the variant that the measurement named the worst. Those points are also the second simulation of the new kinds of figure.
+The check also covers every constrained pin of the three newer flip-flops: D of dfstp_4, D, SCD and SCE of sdfxbp_1, and D and DE of edfxtp_1. A pin is run under each of its settings in uglis/cells.py and under both data histories, so a point of SCE or DE has four variants, in two decks of one setting each. Every input other than CLK and the constrained pin has its own source: a DC level for a held input or a setting's level, and a PWL wave for D in a stored setting of DE. A stored setting first writes its value with one clock edge, with D at the stored value and DE high. D stays at that value through the first clock edge of the usual sequence and then moves, with a 0.01 ns transition, in the middle of the clock's high phase. Q's old and new values come from the cell's next_state, so under SCE setup rise Q rises in the setting d0_scd1 and falls in d1_scd0. Where the measured edge leaves Q as it was (DE setup fall and DE hold rise), there is no clock-to-Q. There ``meas`` prints the maximum and minimum of Q from the measured clock edge to the end of the window, and a run passes when Q stays within 10% of vdd of its level. The reference run at the large offset must stay there too, or the point is an error. Every output carries 0.5 fF, Q_N of sdfxbp_1 included, and the subcircuit's ports must be exactly the cell's inputs, outputs and supplies. A point passes when the inside run passes under every variant and the outside run fails under one variant at least. At a grid point the check reads from build/char/CELL/CORNER.json which setting and history the table holds, and the outside run must fail under that variant (design review, finding 27). Where the record's value is not the written one, the line says so and that rule is not applied. The D tables keep their names (setup_rise and so on), and the tables of the other pins carry the pin's name first, as SCE_setup_rise. ``--pins`` selects pins, ``--processes`` runs up to 8 ngspice processes (3 by default), and ``--record`` names another characterisation record. Before the decks were grouped, one point took 10 to 19 s on this machine for one setting of sdfxbp_1 and 20 to 53 s for the two settings of SCE, and a full check of sdfxbp_1 ran 144 decks in about 38 core-minutes. Grouped, it runs 32 decks, one for each table, setting and kind of point. The tests in tests/test_direct_constraints.py run the check at (0.01 ns, 0.01 ns) on SCE setup rise of sdfxbp_1 and on DE hold fall and DE setup fall of edfxtp_1, judged on figures of the measurement code, and each passes inside under every variant and fails outside under the variant that the measurement named the worst. Those points are also the second simulation of the new kinds of figure.
 
 The check first failed DE setup fall and DE hold fall of edfxtp_1 at that point, when the measurement left the master open for 0.61 ns before the measured clock edge. A one-off probe of the four DE tables with open phases of 0, 1, 2 and 4 ns gave DE setup fall 220.56, 228.11, 228.53 and 228.86 ps and DE hold fall -142.78, -171.67, -175.84 and -175.99 ps, so a stored setting's run now leaves the master open at least 2 ns before the measured edge (STORED_OPEN_PHASE in uglis/measure/flop.py), within 0.4 ps of the 4 ns figures.
 
@@ -738,12 +738,82 @@ Release build
 
 The cache key holds no path of the build folder, so a copy of build/cache in build/release/cache serves the cells that both builds hold.
 
-Run AE is the release with the six cells and the midpoint rule of the section Grids. It began as ``make release WORKERS=6`` on a fresh clone of commit 8e83651 at 18:50, pinned to cores 2 to 7 while runs AF and AG of .ci/run used cores 0 and 1, and was stopped at 20:47 in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` on all eight cores, since the measurement code of the later commits is the same and so are the cache keys, and its characterisation ended at about 22:26. The rounds of midpoint checks held 2,542, 3,082, 8,852, 9,448, 3,598 and 266 jobs, against run AC's 2,542, 3,082, 8,760, 11,028 and 8,672 before it was stopped. No table misses the 2 ps limit between grid points when the refinement stops, and ``uglis liberty`` wrote all seven cells. edfxtp_1 DE hold rise holds 17 by 20 points where run AC reached 31 by 28, and 11 of its intervals keep misses between 1.5 ps and 1.97 ps. The dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The direct-run constraint check then passed 36 of 36 points of dfxtp_2, dfrtp_1 and dfstp_4, but 99 of 108 of sdfxbp_1 and failed points of edfxtp_1, so ``make release`` stopped there, before the sigma check and the signoff run. Every failure lies at the fastest transitions, at (0.01 ns, 0.01 ns) or (0.07 ns, 0.07 ns) and once at (0.01 ns, 1.5 ns). In the hold rise tables of D, SCD and SCE of sdfxbp_1 and in D hold rise and hold fall of edfxtp_1 the outside run passes under every variant, so the written hold lies more than 2 ps above the direct runs' figure there. In SCD setup fall of sdfxbp_1 and D setup fall of edfxtp_1 the inside run, 2 ps above the written value, fails by 0.07 ps to 1.82 ps past its clock-to-Q limit, so the written setup lies more than 2 ps below the direct runs' figure there. The cause was the searches' settling window, whose phases of about 0.6 ns at those transitions left internal nodes of the two cells' input multiplexers unsettled (section Measurements, design review C13). Since a cell is written only with every constraint arc that meets its bounds, lib/release/ and the committed models stay those of run V.
+Run AN is the release whose library and models are committed. It began as ``make release WORKERS=6`` on a fresh clone of commit 095ffdf, pinned to cores 2 to 7 with ``taskset -c 2-7`` while runs AM and AO of .ci/run used cores 0 and 1, and was stopped after 111 minutes in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` without pinning, beside run AP on cores 0 and 1 for its first hour, and its characterisation ended 5,867 s later. The rounds of midpoint checks held 2,542, 3,082, 8,902, 9,298, 3,136 and 340 jobs. No table misses the 2 ps limit between grid points, and ``uglis liberty`` wrote all seven cells. The direct-run constraint check passed every point, 36 of 36 for each of dfxtp_2, dfrtp_1 and dfstp_4, 108 of 108 for sdfxbp_1 and 72 of 72 for edfxtp_1, so the settling window of the section Measurements mended the failures of run AE. The sigma check passed with the figures of the CI build, and the dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The first signoff run failed the rebuilt check alone, because the committed samples were those of run V, and ``make release`` stopped there. ``make release-samples`` then copied the library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib and the models of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 in verilog/. The rest of the release ran in the same build with the Makefile's own commands: a second ``signoff run signoff/release.toml``, whose results follow, the kit report doc/kit_errors_release.txt, and the Monte Carlo and sensitivity reports.
 
-The earlier attempts follow. Run Y is ``make release WORKERS=6`` as one command on a fresh clone of commit faf909c, pinned to six cores with ``taskset -c 2-7``, while runs of .ci/run used the other two. Its characterisation finished the first round of full searches after 11 minutes, the first round of midpoint checks after 33 and the second after 83, and it was stopped after 104 minutes in the third round of midpoint checks, at 1,471 of 8,760 jobs, when it could not end within the session. Its cache then held 8,859 job results from 89,869 transients. The results that carry a setting, the searches of the scan and enable pins and of the D pins of sdfxbp_1 and edfxtp_1, took 21.4 transients each against 6.6 for the others. A midpoint check then searched every setting to 0.1 ps, also one whose figure lay far below the written value, as the SCE setup rise setting d0_scd1 does at 143 ps against 267 ps. Since commit 4265d48 such a setting costs the runs at the two ends of the bracket alone (section Scan and enable pins). Run AB, ``make release WORKERS=8`` on a fresh clone of commit 63ef557 with the whole machine otherwise idle, ended the first round of full searches after 8 minutes and the first round of midpoint checks after 22, and was stopped after 37 minutes at 2,971 of the 3,082 jobs of the second, which run Y took 50 minutes for alone. The constraint grids of the seven cells held 6 to 9 points an index after the second round of midpoint checks. A miss is listed only once the rounds' budget is spent, so run Y listed none. Run AC, ``make release WORKERS=8`` as one command on a fresh clone of commit dd5d1cd, used all eight cores but for 54 minutes on cores 2 to 7 beside run AD. It ended the full searches after 8 minutes and the first four rounds of midpoint checks after 20, 47, 99 and 180 minutes, with 2,542, 3,082, 8,760 and 11,028 jobs in those four rounds, and was stopped in the fifth round, of 8,672 jobs. After the fourth round edfxtp_1 DE hold rise held 31 by 28 points, and 21 of its 25 midpoints checked past the cap missed by 12.7 to 13.2 ps. A one-off probe, script not kept, found the figure smooth across those midpoints, but under setting stored1_d0 the open history lay 12.4 to 13.0 ps above the closed one, which the midpoint check then ran alone. Its library and models were replaced by run AE's.
+.. list-table::
+   :header-rows: 1
+
+   * - Check of signoff (run AN, second signoff run)
+     - Result
+   * - lock
+     - 2 of 2 items pass
+   * - rebuilt
+     - 6 of 6 items pass (the library and the models of dfrtp_1, dlxtn_1, dfstp_4, sdfxbp_1 and edfxtp_1)
+   * - logic
+     - 16 of 16 items pass
+   * - liberty
+     - 32 of 34 items pass; ss_100C_1v60 and ff_n40C_1v95 have no library and stand open in signoff/pending
+   * - arcs
+     - 176 of 176 items pass; the sigma groups are not simulated by the sign-off
+   * - reference, delay and slew median against the kit
+     - 6.087% at tt_025C_1v80 over the seven cells, 2,124 entries (pass, bound 10%)
+   * - goals, constraint median against the kit
+     - 11.529% at tt_025C_1v80 over the seven cells (pass, bound 20%)
+   * - faults
+     - 5 of 5 entries caught
+   * - verdict
+     - SIGNOFF OPEN: all that fails stands in signoff/pending
+
+The kit report of run AN gives each cell's median error against the kit's tables per arc class, from the sign-off's reference tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell (run AN)
+     - Delays
+     - Slews
+     - Constraints
+   * - dfxtp_2
+     - 2.415% (98 entries)
+     - 4.587% (98)
+     - 11.438% (458)
+   * - dfrtp_1
+     - 3.209% (147)
+     - 6.681% (147)
+     - 11.839% (840)
+   * - dfstp_4
+     - 2.541% (147)
+     - 9.036% (147)
+     - 17.201% (565)
+   * - sdfxbp_1
+     - 2.904% (196)
+     - 7.725% (196)
+     - 8.342% (1,640)
+   * - edfxtp_1
+     - 5.021% (98)
+     - 8.567% (98)
+     - 12.228% (1,924)
+   * - dlxtn_1
+     - 7.767% (196)
+     - 7.678% (196)
+     - 14.555% (455)
+   * - inv_1
+     - 18.944% (180)
+     - 6.063% (180)
+     - none
+   * - all seven
+     - 4.880% (1,062)
+     - 7.023% (1,062)
+     - 11.529% (5,882)
+
+The grids of run AN keep 58 intervals of 19 tables of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 between the 1.5 ps working bound and the 2 ps limit, the largest 1.97 ps in SCE hold_rising rise of sdfxbp_1 at (0.875 ns, 0.163125 ns) and in DE hold_rising rise of edfxtp_1 at (0.285625 ns, 1.3125 ns), each listed in signoff/pending.
+
+Run AE is the release with the six cells and the midpoint rule of the section Grids. It began as ``make release WORKERS=6`` on a fresh clone of commit 8e83651 at 18:50, pinned to cores 2 to 7 while runs AF and AG of .ci/run used cores 0 and 1, and was stopped at 20:47 in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` on all eight cores, since the measurement code of the later commits is the same and so are the cache keys, and its characterisation ended at about 22:26. The rounds of midpoint checks held 2,542, 3,082, 8,852, 9,448, 3,598 and 266 jobs, against run AC's 2,542, 3,082, 8,760, 11,028 and 8,672 before it was stopped. No table misses the 2 ps limit between grid points when the refinement stops, and ``uglis liberty`` wrote all seven cells. edfxtp_1 DE hold rise holds 17 by 20 points where run AC reached 31 by 28, and 11 of its intervals keep misses between 1.5 ps and 1.97 ps. The dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The direct-run constraint check then passed 36 of 36 points of dfxtp_2, dfrtp_1 and dfstp_4, but 99 of 108 of sdfxbp_1 and failed points of edfxtp_1, so ``make release`` stopped there, before the sigma check and the signoff run. Every failure lies at the fastest transitions, at (0.01 ns, 0.01 ns) or (0.07 ns, 0.07 ns) and once at (0.01 ns, 1.5 ns). In the hold rise tables of D, SCD and SCE of sdfxbp_1 and in D hold rise and hold fall of edfxtp_1 the outside run passes under every variant, so the written hold lies more than 2 ps above the direct runs' figure there. In SCD setup fall of sdfxbp_1 and D setup fall of edfxtp_1 the inside run, 2 ps above the written value, fails by 0.07 ps to 1.82 ps past its clock-to-Q limit, so the written setup lies more than 2 ps below the direct runs' figure there. The cause was the searches' settling window, whose phases of about 0.6 ns at those transitions left internal nodes of the two cells' input multiplexers unsettled (section Measurements, design review C13). Its library and models were not committed.
+
+The earlier attempts follow. Run Y is ``make release WORKERS=6`` as one command on a fresh clone of commit faf909c, pinned to six cores with ``taskset -c 2-7``, while runs of .ci/run used the other two. Its characterisation finished the first round of full searches after 11 minutes, the first round of midpoint checks after 33 and the second after 83, and it was stopped after 104 minutes in the third round of midpoint checks, at 1,471 of 8,760 jobs, when it could not end within the session. Its cache then held 8,859 job results from 89,869 transients. The results that carry a setting, the searches of the scan and enable pins and of the D pins of sdfxbp_1 and edfxtp_1, took 21.4 transients each against 6.6 for the others. A midpoint check then searched every setting to 0.1 ps, also one whose figure lay far below the written value, as the SCE setup rise setting d0_scd1 does at 143 ps against 267 ps. Since commit 4265d48 such a setting costs the runs at the two ends of the bracket alone (section Scan and enable pins). Run AB, ``make release WORKERS=8`` on a fresh clone of commit 63ef557 with the whole machine otherwise idle, ended the first round of full searches after 8 minutes and the first round of midpoint checks after 22, and was stopped after 37 minutes at 2,971 of the 3,082 jobs of the second, which run Y took 50 minutes for alone. The constraint grids of the seven cells held 6 to 9 points an index after the second round of midpoint checks. A miss is listed only once the rounds' budget is spent, so run Y listed none. Run AC, ``make release WORKERS=8`` as one command on a fresh clone of commit dd5d1cd, used all eight cores but for 54 minutes on cores 2 to 7 beside run AD. It ended the full searches after 8 minutes and the first four rounds of midpoint checks after 20, 47, 99 and 180 minutes, with 2,542, 3,082, 8,760 and 11,028 jobs in those four rounds, and was stopped in the fifth round, of 8,672 jobs. After the fourth round edfxtp_1 DE hold rise held 31 by 28 points, and 21 of its 25 midpoints checked past the cap missed by 12.7 to 13.2 ps. A one-off probe, script not kept, found the figure smooth across those midpoints, but under setting stored1_d0 the open history lay 12.4 to 13.0 ps above the closed one, which the midpoint check then ran alone. Neither its library nor its models were committed.
 
 
-Run V is ``make release WORKERS=6`` as one command on a fresh clone of commit 3473fb7, pinned to six cores with ``taskset -c 2-7``. It took 3,098 s, of which the characterisation took 2,083 s, 75,433 transients in 9,681 core-seconds of jobs. Its signoff run failed only the rebuilt check, because the committed samples were those of the first landing. ``make release-samples`` then copied its library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib, verilog/sky130_fd_sc_hd__dfrtp_1.v and verilog/sky130_fd_sc_hd__dlxtn_1.v, and a second ``signoff run signoff/release.toml`` on the same build took 341 s.
+Run V is ``make release WORKERS=6`` as one command on a fresh clone of commit 3473fb7, pinned to six cores with ``taskset -c 2-7``. It took 3,098 s, of which the characterisation took 2,083 s, 75,433 transients in 9,681 core-seconds of jobs. Its signoff run failed only the rebuilt check, because the committed samples were those of the first landing. ``make release-samples`` then copied its library and models, which were the committed lib/release/uglis_tt_025C_1v80.lib, verilog/sky130_fd_sc_hd__dfrtp_1.v and verilog/sky130_fd_sc_hd__dlxtn_1.v until run AN, and a second ``signoff run signoff/release.toml`` on the same build took 341 s.
 
 .. list-table::
    :header-rows: 1
