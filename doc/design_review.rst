@@ -297,7 +297,7 @@ The shared design review holds findings 13 to 29, from the first build, from a r
      - A midpoint checked under one variant, or required to fail under the variant that a grid point holds, misjudges a table that holds the worse of several histories or settings.
      - high
      - A midpoint's upper end must pass under every history and setting, each against its own reference, and its lower end must fail under at least one, the direct-run check's rule. The variants that hold the grid points around it run first, and a miss is searched in full under every variant.
-     - tests/test_settings.py (an open history 13 ps above the closed one in both orders, a benign variant passing below the bracket, the held variant run first at the lower end, every variant below, a pass-fail table, an unknown variant named) and tests/test_characterise.py (the held variants of a midpoint, most frequent first, with and without settings). Release run AE (its rounds; its direct-run check failures of sdfxbp_1 and edfxtp_1 at the fastest transitions are another matter, rows plan:cell).
+     - tests/test_settings.py (an open history 13 ps above the closed one in both orders, a benign variant passing below the bracket, the held variant run first at the lower end, every variant below, a pass-fail table, an unknown variant named) and tests/test_characterise.py (the held variants of a midpoint, most frequent first, with and without settings). Release runs AE and AN (their rounds; the direct-run check failures of sdfxbp_1 and edfxtp_1 at the fastest transitions in run AE are case C13).
    * - 35
      - The work order allowed today's stages 35 minutes where the budget table gives them 29, and with the new steps the total would pass 60 minutes on the slower machine.
      - high
