@@ -93,12 +93,12 @@ Cases of the second review
      - Each sigma is one third of the distance from the NLDM value to the fitted skew-normal's 0.135% or 99.865% quantile (uglis/variation/sigma.py, tests/test_sigma.py with the half-normal case). In 200 draws of dfxtp_2 clock-to-Q at tt_025C_1v80 and ss_100C_1v60 (doc/variation_tt_025C_1v80.txt and doc/variation_ss_100C_1v60.txt, from ``uglis variation`` with base seed 1000, at a 10 ps clock and 0.5 fF and at 0.5 ns and 20.6 fF) the one-sigma rule gave early and late within 0.04 ps of each other everywhere, while the new rule gave 12.29 and 16.64 ps for the fall delay at ss_100C_1v60 and the fast point. The draws' mean lay 0.6 to 2.4 ps above the nominal value. Early and late sigma carried bootstrap relative standard errors of 6.7% to 9.4% at 200 draws, so the plan's 5% holds for the standard deviation only, and 400 to 701 draws are needed. Rows ``plan:lvf:*``.
    * - R2
      - The scan and enable flip-flops would ship with unchecked DE, SCD and SCE pins and no CLK min_pulse_width.
-     - fixed in the writer; cells not built
-     - The writer refuses a cell that lacks any arc that uglis/cells.py requires of it, and the list for sdfxbp_1 and edfxtp_1 holds DE, SCD and SCE setup and hold and CLK min_pulse_width. tests/test_liberty.py drops one arc at a time. Rows ``plan:cell:sky130_fd_sc_hd__sdfxbp_1`` and ``plan:cell:sky130_fd_sc_hd__edfxtp_1``.
+     - fixed in the writer; cells built
+     - The writer refuses a cell that lacks any arc that uglis/cells.py requires of it, and the list for sdfxbp_1 and edfxtp_1 holds DE, SCD and SCE setup and hold and CLK min_pulse_width. tests/test_liberty.py drops one arc at a time. Release run AN writes both cells with every one of those arcs.
    * - R3
      - The pushout criterion does not fit latch setup and hold or removal.
-     - fixed in the measurements; cells not built
-     - Latch setup is D-to-Q pushout against an early D. Latch hold and removal are pass-fail with Q held within 10% of vdd of its stored level. Recovery is clock-to-Q pushout. Each criterion is one function that judges a single offset (uglis/measure/latch.py, uglis/measure/asynchronous.py, tests/test_latch.py, tests/test_asynchronous.py). In one-off runs at tt_025C_1v80 with 10 ps ramps and 0.5 fF, the flip-flop criterion on dlxtn_1 with a 2 ns open phase implied setups of 1.884 ns (rise) and 1.954 ns (fall) to the closing edge, and Q crossed 688 ps and 786 ps before the closing edge. The new definitions gave a latch setup of 0.177 and 0.119 ns and a hold of -0.164 and -0.110 ns. On dfrtp_1 Q never crossed its threshold once RESET_B was released 212.6 ps or more after CLK, so the pushout reference run failed, while the new removal gave 0.213 ns and recovery -0.175 ns. Rows ``plan:cell:sky130_fd_sc_hd__dlxtn_1``, ``plan:cell:sky130_fd_sc_hd__dfrtp_1`` and ``plan:cell:sky130_fd_sc_hd__dfstp_4``. The direct-run constraint check (uglis/verify/constraints.py) is built for dfxtp_2 and runs its own decks. It must apply the same latch and removal definitions when those cells are characterised.
+     - fixed in the measurements; cells built
+     - Latch setup is D-to-Q pushout against an early D. Latch hold and removal are pass-fail with Q held within 10% of vdd of its stored level. Recovery is clock-to-Q pushout. Each criterion is one function that judges a single offset (uglis/measure/latch.py, uglis/measure/asynchronous.py, tests/test_latch.py, tests/test_asynchronous.py). In one-off runs at tt_025C_1v80 with 10 ps ramps and 0.5 fF, the flip-flop criterion on dlxtn_1 with a 2 ns open phase implied setups of 1.884 ns (rise) and 1.954 ns (fall) to the closing edge, and Q crossed 688 ps and 786 ps before the closing edge. The new definitions gave a latch setup of 0.177 and 0.119 ns and a hold of -0.164 and -0.110 ns. On dfrtp_1 Q never crossed its threshold once RESET_B was released 212.6 ps or more after CLK, so the pushout reference run failed, while the new removal gave 0.213 ns and recovery -0.175 ns. Release run AN characterises dlxtn_1, dfrtp_1 and dfstp_4 with these definitions. The direct-run constraint check (uglis/verify/constraints.py) runs its own decks on the setup and hold of the five flip-flops, and its decks for latch setup and hold, recovery and removal are not built (rows ``plan:check:latch-direct`` and ``plan:check:direct-release``).
    * - R4
      - The result cache returned old numbers after the measurement code was corrected.
      - fixed
