@@ -738,7 +738,7 @@ Release build
 
 The cache key holds no path of the build folder, so a copy of build/cache in build/release/cache serves the cells that both builds hold.
 
-Run AN is the release whose library and models are committed. It began as ``make release WORKERS=6`` on a fresh clone of commit 095ffdf, pinned to cores 2 to 7 with ``taskset -c 2-7`` while runs AM and AO of .ci/run used cores 0 and 1, and was stopped after 111 minutes in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` without pinning, beside run AP on cores 0 and 1 for its first hour, and its characterisation ended 5,867 s later. The rounds of midpoint checks held 2,542, 3,082, 8,902, 9,298, 3,136 and 340 jobs. No table misses the 2 ps limit between grid points, and ``uglis liberty`` wrote all seven cells. The direct-run constraint check passed every point, 36 of 36 for each of dfxtp_2, dfrtp_1 and dfstp_4, 108 of 108 for sdfxbp_1 and 72 of 72 for edfxtp_1, so the settling window of the section Measurements mended the failures of run AE. The sigma check passed with the figures of the CI build, and the dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The first signoff run failed the rebuilt check alone, because the committed samples were those of run V, and ``make release`` stopped there. ``make release-samples`` then copied the library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib and the models of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 in verilog/. The rest of the release ran in the same build with the Makefile's own commands: a second ``signoff run signoff/release.toml``, whose results follow, the kit report doc/kit_errors_release.txt, and the Monte Carlo and sensitivity reports.
+Run AN is the release whose library and models are committed. It began as ``make release WORKERS=6`` on a fresh clone of commit 095ffdf, pinned to cores 2 to 7 with ``taskset -c 2-7`` while runs AM and AO of .ci/run used cores 0 and 1, and was stopped after 111 minutes in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` without pinning, beside run AP on cores 0 and 1 for its first hour, and its characterisation ended 5,867 s later. The rounds of midpoint checks held 2,542, 3,082, 8,902, 9,298, 3,136 and 340 jobs. No table misses the 2 ps limit between grid points, and ``uglis liberty`` wrote all seven cells. The direct-run constraint check passed every point, 36 of 36 for each of dfxtp_2, dfrtp_1 and dfstp_4, 108 of 108 for sdfxbp_1 and 72 of 72 for edfxtp_1, so the settling window of the section Measurements mended the failures of run AE. The sigma check passed with the figures of the CI build, and the dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The first signoff run failed the rebuilt check alone, because the committed samples were those of run V, and ``make release`` stopped there. ``make release-samples`` then copied the library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib and the models of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 in verilog/. The second ``signoff run signoff/release.toml``, whose results follow, the kit report doc/kit_errors_release.txt and the Monte Carlo and sensitivity reports then ran in the same build with the Makefile's own commands.
 
 .. list-table::
    :header-rows: 1
