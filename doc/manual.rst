@@ -912,6 +912,8 @@ The table gives each stage of run AM as its counted work times its unit cost on 
 
 Run AO, on commit db3b3ef in the same way, took 2,797 s and ended with exit status 0. Its benchmark line read ``load 5.4777 s, transient 0.2088 s, search 0.2013 s, batch 12.3270 s, draw 0.1392 s``, and its six stages took 2,725 s, with the characterisation at 1,759 s, the constraint check at 242 s and the signoff run at 132 s.
 
+Run AQ, on commit 467b515 in the same way, ran on a machine that was idle but for the last five minutes of the release run AN's reports. It took 2,339 s and ended with exit status 0, SIGNOFF OPEN. Its benchmark line read ``load 4.3028 s, transient 0.1717 s, search 0.1749 s, batch 10.0150 s, draw 0.0788 s``, and its six stages took 2,283 s, with unit tests at 191 s, the characterisation at 1,467 s, the LVF at 184 s, the constraint check at 173 s, the sigma check at 135 s and the signoff run at 133 s.
+
 Today's six stages took 2,729 s in run AM against their 29 minutes (1,740 s) on the reference machine, so CI does not meet its target yet (row ``plan:ci:time``). Against run AI, commit ea599ce with the settling window but before the Illinois steps and the grouped decks, the characterisation fell from 1,901 s to 1,771 s and its constraint-search transients from 18,868 to 18,465, 2.1% fewer, on nearly the same points (2,402 and 2,401). The constraint check fell from 283 s to 186 s and the signoff run from 367 s to 159 s, because the direct-run check loads the models twice a table and not once a point. The characterisation is still the largest part, and the halving of its constraint-search transients that the repair plans is not reached. In run AM its 18,465 constraint runs of dfxtp_2 were 7,389 runs in 1,477 midpoint checks that lay within their bound, five runs each, 6,687 in 491 full searches of one point, 13.6 each, and 4,389 in the 54 jobs of whole rows of the first round and the pass-fail searches, 10.1 for each of their 433 points (build/char/costs.json). The midpoint checks cannot drop below five runs without a reference clock-to-Q shared between points, and a one-off probe found that reference moving by 0.30 ps across the data transitions of dfxtp_2 and by 0.76 ps across those of dfstp_4, which moves the pushout limit by 1.1 times as much, past the 0.25 ps that a change of the search may move a written value. That patch was not kept. The reports that gate nothing, the Monte Carlo report and the sensitivity report, run in ``make release`` and not in CI, which saved 226 s against run AF.
 
 Run AG, .ci/run on a fresh clone of commit 4c1ad8d in the same way beside the release run AE, took 3,047 s (50.8 minutes). Its benchmark line read ``load 5.7205 s, transient 0.3664 s, search 0.3647 s, batch 15.7937 s, draw 0.0774 s``, and its search transient was twice the mean of the characterisation's own search transients in the same run, 0.166 s, so one repeat on a loaded machine is a coarse figure. Its six stages took 2,971 s, with 18,403 constraint-search transients in 1,697 s, a constraint check of 36 one-point decks in 293 s and a signoff run of 346 s. Run AI, on commit ea599ce, took 3,196 s and ended with exit status 1, its signoff failing the rebuilt check alone. Its stage times were install 6 s, extract 6 s, benchmark 28 s, unit tests 203 s, characterise 1,901 s, lvf 239 s, liberty 5 s, verilog 4 s, constraint check 283 s, sigma check 144 s, grid report 5 s, signoff run 367 s (faults 360 s) and kit report 5 s, and its benchmark line read ``load 3.6717 s, transient 0.1753 s, search 0.1830 s, batch 9.4459 s, draw 0.0776 s``. Its build folder and log were lost when the machine restarted, and these figures were taken from the log before.
