@@ -17,7 +17,7 @@ EXTRACTED = $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice)
 LIBRARIES = $(foreach corner,$(CORNERS),$(BUILD)/lib/$(corner)/uglis_$(corner).lib)
 STAMP = $(BUILD)/char/stamp.$(subst $(space),.,$(strip $(CORNERS)))
 
-.PHONY: library extract characterise lvf liberty verilog samples release release-samples report variation histories sensitivity check-constraints check-sigma kit-report signoff test benchmark clean
+.PHONY: library extract characterise lvf liberty verilog samples release release-samples report variation histories sensitivity skew check-constraints check-sigma kit-report signoff test benchmark clean
 
 library: $(LIBRARIES)
 
@@ -70,6 +70,9 @@ RELEASE_CHECKED_CELLS = sky130_fd_sc_hd__dfxtp_2 sky130_fd_sc_hd__dfrtp_1 sky130
 RELEASE_SAMPLES = sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfstp_4 sky130_fd_sc_hd__sdfxbp_1 \
 	sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtn_1
 RELEASE_KIT_REPORT = doc/kit_errors_release.txt
+RELEASE_SKEW_CELLS = sky130_fd_sc_hd__dfxtp_2 $(RELEASE_SAMPLES)
+RELEASE_SKEW_REPORT = doc/skew_release.txt
+RELEASE_SKEW_PLOTS = doc/skew
 RELEASE_CHECK_PROCESSES ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 release:
@@ -77,6 +80,8 @@ release:
 		CHECK_PROCESSES=$(RELEASE_CHECK_PROCESSES) \
 		extract characterise lvf liberty verilog check-constraints check-sigma signoff
 	$(MAKE) CONFIG=$(RELEASE_CONFIG) KIT_REPORT=$(RELEASE_KIT_REPORT) kit-report
+	$(MAKE) CONFIG=$(RELEASE_CONFIG) BUILD=$(RELEASE_BUILD) SKEW_CELLS="$(RELEASE_SKEW_CELLS)" SKEW_ROWS=matrix \
+		SKEW_POINTS=both SKEW_REPORT=$(RELEASE_SKEW_REPORT) SKEW_PLOTS=$(RELEASE_SKEW_PLOTS) skew
 	$(MAKE) CONFIG=$(RELEASE_CONFIG) BUILD=$(RELEASE_BUILD) VARIATION=$(RELEASE_BUILD)/variation.txt \
 		SENSITIVITY=$(RELEASE_BUILD)/sensitivity.txt variation sensitivity
 
@@ -85,6 +90,17 @@ release-samples:
 	corners=$$($(PYTHON) -m uglis.cli --config $(RELEASE_CONFIG) corners) && for corner in $$corners; do \
 		cp $(RELEASE_BUILD)/lib/$$corner/uglis_$$corner.lib lib/release/uglis_$$corner.lib || exit 1; done
 	for cell in $(RELEASE_SAMPLES); do cp $(RELEASE_BUILD)/verilog/$$cell.v verilog/$$cell.v; done
+
+# the skew study of step 4; CI runs the rows of Tables 1 and 2 for dfxtp_2 at the fastest point
+SKEW_CELLS ?= sky130_fd_sc_hd__dfxtp_2
+SKEW_ROWS ?= tables
+SKEW_POINTS ?= fastest
+SKEW_REPORT ?= doc/skew_dfxtp_2.txt
+SKEW_PLOTS ?= $(BUILD)/skew/plots
+
+skew: $(EXTRACTED)
+	$(UGLIS) skew --cells $(subst $(space),$(comma),$(strip $(SKEW_CELLS))) --rows $(SKEW_ROWS) --points $(SKEW_POINTS) \
+		--workers $(WORKERS) --output $(SKEW_REPORT) --plots $(SKEW_PLOTS)
 
 REPORT ?= doc/grids.txt
 

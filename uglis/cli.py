@@ -23,6 +23,9 @@ NAMED_ERRORS = {
     "uglis.verify.sigma_check": "CheckError",
     "uglis.measure": "MeasurementError",
     "uglis.ngspice": "SimulationError",
+    "uglis.skew": "SkewError",
+    "uglis.corner_models": "ModelError",
+    "uglis.graph": "GraphError",
 }
 FILE_ERRORS = (FileNotFoundError, IsADirectoryError, NotADirectoryError, PermissionError)
 
@@ -372,6 +375,26 @@ def command_histories(arguments):
     return 0
 
 
+def command_skew(arguments):
+    from uglis import skew
+
+    from uglis import cells, kit
+
+    kit_name, _, configured = config.project(arguments.config)
+    sequential = [name for name in configured if cells.cell(kit.kit(kit_name).cell_name(name)).kind != "combinational"]
+    names = cells_of(arguments.cells, sequential, kit_name)
+    check_kit(kit_name, [skew.REFERENCE], names, samples=("nominal",))
+    for name in names:
+        netlist_of(arguments, kit_name, name)
+    result = skew.study(names, arguments.build, arguments.workers, arguments.rows, arguments.points, kit_name)
+    output = Path(arguments.output) if arguments.output else Path(arguments.build) / "skew" / "report.txt"
+    skew.write(result, output, Path(arguments.build) / "skew" / "results.json")
+    if arguments.plots:
+        skew.plot(result, arguments.plots)
+    print(output.read_text(), end="")
+    return 0
+
+
 def command_check_sigma(arguments):
     from uglis.measure import MeasurementError
     from uglis.verify import sigma_check
@@ -501,6 +524,17 @@ def parser():
     item.add_argument("--workers", type=count, default=2)
     item.add_argument("--output")
     item.set_defaults(run=command_histories)
+
+    item = sub.add_parser("skew", help="step 4: setup and hold with the step-1 device groups skewed inside the global corners")
+    item.add_argument("--cells", type=name_list, help="sequential cells of the configuration, all of them by default")
+    item.add_argument("--rows", choices=("tables", "matrix"), default="tables",
+                      help="the rows of Tables 1 and 2 with every global corner, or every corner with every case")
+    item.add_argument("--points", choices=("fastest", "both"), default="fastest",
+                      help="the constraint grid's fastest point, or it and the middle point")
+    item.add_argument("--workers", type=count, default=2)
+    item.add_argument("--output", help="the report; build/skew/report.txt by default")
+    item.add_argument("--plots", help="a folder for one bar chart per cell")
+    item.set_defaults(run=command_skew)
 
     item = sub.add_parser("check-sigma", help="written early and late sigma against fresh Monte Carlo draws at points the fit never saw")
     item.add_argument("--corner", required=True, type=name_list)

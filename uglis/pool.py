@@ -116,8 +116,25 @@ def outcomes(jobs, pending, workers, run_root):
         yield from workers_pool.imap_unordered(execute_job, [(index, jobs[index]) for index in members])
 
 
-def run(jobs, workers, cache_folder, run_root, label="jobs"):
-    """Run measurement jobs in a pool of single-threaded workers; cached jobs are not run again."""
+def deck_outcomes(jobs, pending, workers, run_root):
+    """(index, outcome) of each pending job, where a fresh worker process takes every job of one deck; for many decks
+    of few jobs each, which would otherwise each keep a pool open."""
+    groups = by_deck(jobs, pending)
+    context = multiprocessing.get_context("spawn")
+    with context.Pool(min(workers, len(groups)), initializer=_start, initargs=(str(Path(run_root).resolve()),),
+                      maxtasksperchild=1) as workers_pool:
+        for found in workers_pool.imap_unordered(execute_deck, [[(index, jobs[index]) for index in members]
+                                                                for members in groups]):
+            yield from found
+
+
+def execute_deck(entries):
+    return [execute_job(entry) for entry in entries]
+
+
+def run(jobs, workers, cache_folder, run_root, label="jobs", by_process=False):
+    """Run measurement jobs in a pool of single-threaded workers; cached jobs are not run again. With `by_process`,
+    each deck's jobs run in one fresh process."""
     cache = Cache(cache_folder)
     results = [None] * len(jobs)
     pending = []
@@ -132,7 +149,8 @@ def run(jobs, workers, cache_folder, run_root, label="jobs"):
     progress = Progress(len(pending), label)
     errors = []
     if pending:
-        for index, outcome in outcomes(jobs, pending, workers, run_root):
+        found = (deck_outcomes if by_process else outcomes)(jobs, pending, workers, run_root)
+        for index, outcome in found:
             progress.step()
             if "error" in outcome:
                 errors.append(outcome["error"])
