@@ -148,19 +148,41 @@ def command_characterise(arguments):
     return 0
 
 
-def command_liberty(arguments):
+def write_liberty(arguments, kit_name, corners, cells):
     from uglis import files
     from uglis.writers import liberty
 
-    kit_name, corners, cells = corners_of(arguments.corners, arguments.config)
-    cells = cells_of(arguments.cells, cells, kit_name)
-    check_kit(kit_name, corners, samples=())
     texts = {}
     for corner in corners:
         texts.update(liberty.render(arguments.build, corner, cells, kit_name,
                                     made_by=liberty.generator(arguments.config, corner.name)))
     for path in files.write_all(texts):
         print(f"wrote {path}")
+
+
+def command_liberty(arguments):
+    kit_name, corners, cells = corners_of(arguments.corners, arguments.config)
+    cells = cells_of(arguments.cells, cells, kit_name)
+    check_kit(kit_name, corners, samples=())
+    write_liberty(arguments, kit_name, corners, cells)
+    return 0
+
+
+def command_remeasure(arguments):
+    from uglis import files, kit, pool, remeasure
+
+    kit_name, corner = one_corner(arguments, "remeasure")
+    cells = config.project(arguments.config)[2]
+    check_kit(kit_name, [corner])
+    cell = kit.kit(kit_name).cell_name(arguments.cell)
+    netlist_of(arguments, kit_name, cell)
+    try:
+        texts = remeasure.remeasure(arguments.build, corner, cell, arguments.tables, arguments.workers, kit_name)
+    finally:
+        pool.close()
+    for path in files.write_all(texts):
+        print(f"wrote {path}")
+    write_liberty(arguments, kit_name, [corner], cells)
     return 0
 
 
@@ -494,6 +516,14 @@ def parser():
     item.add_argument("--record", help="the characterisation record that names the variant each grid value holds; "
                                        "the build's record of the cell and corner by default")
     item.set_defaults(run=command_check_constraints)
+
+    item = sub.add_parser("remeasure", help="search again, as characterisation does, the grid points of constraint tables "
+                                            "that the direct-run check reads, then write the corner's Liberty")
+    item.add_argument("--corner", required=True, type=name_list)
+    item.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_2")
+    item.add_argument("--tables", required=True, type=name_list, help="these tables, named as check-constraints names them")
+    item.add_argument("--workers", type=count, default=2)
+    item.set_defaults(run=command_remeasure)
 
     item = sub.add_parser("histories", help="setup and hold under each data history at the direct-run check's points and a sample")
     item.add_argument("--corner", required=True, type=name_list)
