@@ -1199,3 +1199,27 @@ def test_a_deck_of_two_tables_is_refused():
         constraints.render_points(entries, config.corner(CORNER), Header(), kits.kit("sky130hd"), NETLIST)
     with pytest.raises(CheckError, match="at least one point"):
         constraints.render_points([], config.corner(CORNER), Header(), kits.kit("sky130hd"), NETLIST)
+
+
+def test_a_deck_of_eleven_points_gives_each_point_its_own_measurements(tmp_path, monkeypatch):
+    from uglis.config import Corner
+    from uglis.verify import constraints
+
+    printed = {}
+
+    def fake_run(text, folder, names):
+        for place, name in enumerate(names):
+            printed[name] = float(place)
+        return dict(printed)
+
+    monkeypatch.setattr(constraints, "run_deck", fake_run)
+    monkeypatch.setattr(constraints, "judge", lambda values, variants, vdd, held=None: dict(values))
+    monkeypatch.setattr(constraints, "render_points", lambda *arguments, **settings: "")
+    points = [constraints.Point("setup", "rise", 0.01 + index / 100, 0.01, "D") for index in range(11)]
+    corner = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+    verdicts = constraints.run_points([(point, 0.1, None) for point in points], corner, None, None, None, tmp_path)
+    names = constraints.measurement_names(constraints.PLAIN)
+    # the tags p1_ and p10_ begin alike
+    assert all(len(verdict) == len(names) for verdict in verdicts)
+    assert verdicts[1][names[0]] == printed["p1_" + names[0]]
+    assert verdicts[10][names[0]] == printed["p10_" + names[0]]

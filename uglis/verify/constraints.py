@@ -545,6 +545,7 @@ def render_points(entries, corner, header, kit, netlist, cell=CELL, setting=None
     connections = " ".join(SUPPLY_NETS.get(port, port.lower()) for port in ports)
     static = [(pin.lower(), f"{level * corner.vdd:g}") for pin, level in sorted(plan.static.items())]
     points = []
+    clock_levels = set()
     for (point, written), tag in zip(entries, tags(len(entries))):
         variants = []
         for history in HISTORIES:
@@ -555,9 +556,12 @@ def render_points(entries, corner, header, kit, netlist, cell=CELL, setting=None
                 side=sorted((pin.lower(), wave) for pin, wave in timing["side"].items()),
                 q_level=f"{timing['q_level']:.6g}", q_edge=timing["q_edge"],
             ))
-            clock_level = f"{timing['clock_level']:.6g}"
+            clock_levels.add(f"{timing['clock_level']:.6g}")
         points.append(dict(clock_slew=f"{point.clock_slew:g}", data_slew=f"{point.data_slew:g}",
                            written=f"{written:.7g}", histories=variants))
+    # the deck states one clock threshold for the delay measurements of all its runs
+    if len(clock_levels) != 1:
+        raise CheckError(f"the runs of one deck time the clock at {' and '.join(sorted(clock_levels))} V")
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(DECKS)), undefined=jinja2.StrictUndefined)
     return environment.get_template("direct_constraint.sp.j2").render(
         cell=cell,
@@ -580,7 +584,7 @@ def render_points(entries, corner, header, kit, netlist, cell=CELL, setting=None
         load=f"{LOAD:.6e}",
         step=f"{MAXIMUM_STEP:.6e}",
         maximum_step=f"{MAXIMUM_STEP:.6e}",
-        clock_level=clock_level,
+        clock_level=clock_levels.pop(),
         marker=MARKER,
     )
 
@@ -730,8 +734,6 @@ def run_points(entries, corner, header, kit, netlist, folder, cell=CELL):
     its pin, in a folder of its own where the setting has a name. A point whose runs cannot be judged gets its error in
     place of a verdict; a deck that fails raises for all its points."""
     points = [point for point, _, _ in entries]
-    if len({point.table for point in points}) != 1:
-        raise CheckError("the points of one deck belong to one table")
     measured = [{} for _ in entries]
     variants = []
     for setting, plan in zip(settings_of(cell, points[0].pin), plans_of(cell, points[0])):
@@ -742,7 +744,7 @@ def run_points(entries, corner, header, kit, netlist, folder, cell=CELL):
         marks = tags(len(entries))
         found = run_deck(text, place, [name for tag in marks for name in measurement_names(mine, tag)])
         for values, tag in zip(measured, marks):
-            values.update({name[len(tag):]: value for name, value in found.items() if name.startswith(tag)})
+            values.update({name: found[tag + name] for name in measurement_names(mine)})
         variants += mine
     verdicts = []
     for values, (_, _, held) in zip(measured, entries):
