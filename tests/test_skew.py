@@ -270,3 +270,16 @@ def test_every_device_made_ff_inside_tt_gives_the_ff_corner(tmp_path):
     assert inside_setup["passfail"] == pytest.approx(own_setup["passfail"], abs=1e-4)
     # against tt the figures move by far more than the bound
     assert own_setup["pushout"] < 0.0724 - 0.005
+
+
+@pytest.mark.parametrize("words, message", [(["--rows", "nokit"], "invalid choice"), (["--workers", "0"], "whole number"),
+                                            (["--cells", "sky130_fd_sc_hd__inv_1"], "is not among")],
+                         ids=["unknown rows", "no workers", "a combinational cell"])
+def test_a_bad_setting_of_the_skew_study_is_one_line(capsys, words, message):
+    from uglis import cli
+
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["skew"] + words)
+    assert stop.value.code not in (0, None)
+    captured = capsys.readouterr()
+    assert message in captured.err + str(stop.value.code)
