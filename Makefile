@@ -72,7 +72,7 @@ RELEASE_SAMPLES = sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfstp_4 sky130_fd_sc
 RELEASE_KIT_REPORT = doc/kit_errors_release.txt
 RELEASE_SKEW_CELLS = sky130_fd_sc_hd__dfxtp_2 $(RELEASE_SAMPLES)
 RELEASE_SKEW_REPORT = doc/skew_release.txt
-RELEASE_SKEW_PLOTS = doc/skew
+RELEASE_SKEW_PLOTS = $(RELEASE_BUILD)/skew/plots
 RELEASE_CHECK_PROCESSES ?= $(shell n=$$(nproc); [ $$n -gt 8 ] && n=8; echo $$n)
 
 release:

@@ -283,3 +283,37 @@ def test_a_bad_setting_of_the_skew_study_is_one_line(capsys, words, message):
     assert stop.value.code not in (0, None)
     captured = capsys.readouterr()
     assert message in captured.err + str(stop.value.code)
+
+
+def all_columns(values):
+    members = []
+    for check in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            for label in ("TT", "SS", "FF", "SF", "FS"):
+                members.append(entry(label, "corner", values.get((label, "corner"), -0.05), check, edge))
+            for (label, case), value in values.items():
+                if case != "corner":
+                    members.append(entry(label, case, value, check, edge))
+    return members
+
+
+@pytest.mark.parametrize("values, global_name, worst_name", [
+    ({("SS", "corner"): 0.105, ("FS", "corner"): 0.104, ("SS", "skew1"): 0.120, ("SF", "skew2"): 0.010}, "SS (ss)",
+     "SS(Skew 1)"),
+    ({("SS", "corner"): 0.104, ("FS", "corner"): 0.105, ("SS", "skew1"): 0.010, ("SF", "skew2"): 0.120}, "FS (sf)",
+     "SF(Skew 2)"),
+], ids=["first greater", "second greater"])
+def test_the_summary_names_the_worst_global_and_the_worst_case(values, global_name, worst_name):
+    lines = skew.summary_lines(all_columns(values))
+    row = next(line for line in lines if "setup rise" in line)
+    assert global_name in row and worst_name in row
+    assert row.split()[-1] == "1.14"
+
+
+def test_the_matrix_marks_the_worst_case_of_each_column_and_leaves_unmeasured_ones_blank():
+    members = all_columns({("SS", "corner"): 0.105, ("SS", "skew1"): 0.120})
+    members = [member for member in members if not (member["case"] == "skew1" and member["check"] == "hold")]
+    lines = skew.matrix_lines(members, CELL, "fastest")
+    row = next(line for line in lines if line.startswith("SS(Skew 1) "))
+    assert row.split()[3:6] == ["120.00", "1.14*", "110.00"]
+    assert row.split()[-2:] == ["-", "-"]

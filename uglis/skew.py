@@ -342,24 +342,55 @@ def table_lines(entries, cell, point, check):
 
 
 def matrix_lines(entries, cell, point):
-    lines = [f"every case measured, library value and both criteria; * marks the worst case of a column",
-             f"{'case':<18} {'section':<8} {'check':<6} {'edge':<5} {'value_ps':>9} {'ratio':>7} {'pushout_ps':>10} "
-             f"{'passfail_ps':>11} history"]
-    for check in CHECKS:
-        for edge in EDGES:
-            members = column(entries, cell, point, check, edge)
-            if not members:
+    """A row for each case measured, with every column's library value, its ratio and the pass-fail figure."""
+    members = [entry for entry in entries if (entry["cell"], entry["point"]) == (cell, point)]
+    columns = [(check, edge) for check in CHECKS for edge in EDGES]
+    heads = {}
+    marks = {}
+    for check, edge in columns:
+        column_members = column(members, cell, point, check, edge)
+        if column_members:
+            heads[(check, edge)] = worst_global(column_members, f"{cell} {check} {edge} at the {point} point")
+            marks[(check, edge)] = worst(column_members)
+    lines = ["every case measured: library value (ps), ratio and pass-fail figure (ps) of each column; "
+             "* marks the worst case of a column",
+             f"{'case':<18} {'section':<8} " + " ".join(f"{check + '_' + edge:>24}" for check, edge in columns)]
+    order = [(label, case) for label in KIT_LABELS.values() for case in CASES]
+    found = {(entry["label"], entry["case"], entry["check"], entry["edge"]): entry for entry in members}
+    for label, case in order:
+        row = [found.get((label, case, check, edge)) for check, edge in columns]
+        if not any(row):
+            continue
+        texts = []
+        for (check, edge), entry in zip(columns, row):
+            if entry is None:
+                texts.append(f"{'-':>24}")
                 continue
-            head = worst_global(members, f"{cell} {check} {edge} at the {point} point")
-            mark = worst(members)
-            order = {(label, case): place for place, (label, case) in enumerate(
-                (label, case) for label in KIT_LABELS.values() for case in CASES)}
-            for entry in sorted(members, key=lambda entry: order[(entry["label"], entry["case"])]):
-                pushout = f"{entry['pushout'] * 1e3:10.2f}" if "pushout" in entry else f"{'-':>10}"
-                passfail = f"{entry['passfail'] * 1e3:11.2f}" if "passfail" in entry else f"{'-':>11}"
-                lines.append(f"{row_name(entry):<18} {entry['section']:<8} {check:<6} {edge:<5} "
-                             f"{entry['value'] * 1e3:9.2f} {ratio(entry['value'], head['value'], cell):6.2f}"
-                             f"{'*' if entry is mark else ' '} {pushout} {passfail} {entry.get('history', '-')}")
+            mark = "*" if entry is marks[(check, edge)] else " "
+            passfail = f"{entry['passfail'] * 1e3:8.2f}" if "passfail" in entry else f"{'-':>8}"
+            texts.append(f"{entry['value'] * 1e3:8.2f} {ratio(entry['value'], heads[(check, edge)]['value'], cell):6.2f}{mark}"
+                         f" {passfail}")
+        first = next(entry for entry in row if entry)
+        lines.append(f"{row_name(first):<18} {first['section']:<8} " + " ".join(texts))
+    return lines
+
+
+def summary_lines(entries):
+    """The worst global corner and the worst case of every column of every cell and point."""
+    lines = ["worst global corner and worst case of each column (ps), and the worst case's ratio",
+             f"{'cell':<26} {'point':<8} {'column':<11} {'worst global':<14} {'ps':>8} {'worst case':<18} {'ps':>8} "
+             f"{'ratio':>6}"]
+    for cell in dict.fromkeys(entry["cell"] for entry in entries):
+        for point in dict.fromkeys(entry["point"] for entry in entries if entry["cell"] == cell):
+            for check in CHECKS:
+                for edge in EDGES:
+                    members = column(entries, cell, point, check, edge)
+                    head = worst_global(members, f"{cell} {check} {edge} at the {point} point")
+                    mark = worst(members)
+                    lines.append(f"{cell.removeprefix('sky130_fd_sc_hd__'):<26} {point:<8} {check + ' ' + edge:<11} "
+                                 f"{row_name(head) + ' (' + head['section'] + ')':<14} {head['value'] * 1e3:8.2f} "
+                                 f"{row_name(mark):<18} {mark['value'] * 1e3:8.2f} "
+                                 f"{ratio(mark['value'], head['value'], cell):6.2f}")
     return lines
 
 
@@ -374,6 +405,7 @@ def report(result):
     for section in SECTIONS:
         lines.append(f"{section:<8} {drives[section]['nmos'] * 1e6:8.1f} {drives[section]['pmos'] * 1e6:8.1f} "
                      f"{result['labels'][section]}")
+    lines += [""] + summary_lines(entries)
     for cell in dict.fromkeys(entry["cell"] for entry in entries):
         for point in dict.fromkeys(entry["point"] for entry in entries if entry["cell"] == cell):
             sample = next(entry for entry in entries if (entry["cell"], entry["point"]) == (cell, point))

@@ -18,7 +18,7 @@ Build the release library (dfxtp_2, dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1, dlxtn_
 
     make release
 
-It extracts, characterises, runs the Monte Carlo of the LVF delay arcs, writes the Liberty and the Verilog models, runs the direct-run constraint check on every flip-flop's D, SCD, SCE and DE setup and hold and the sigma check, runs `signoff run signoff/release.toml`, writes the kit report of the release, doc/kit_errors_release.txt, runs the skew study of every sequential cell (every global corner with every skew case, at the fastest and the middle point of the constraint grid) into doc/skew_release.txt and doc/skew/, and ends with the Monte Carlo and sensitivity reports of dfxtp_2 in build/release, which gate nothing and so are not CI stages. `make release-samples` copies its Liberty to lib/release/ and the Verilog models of the release cells that the CI sample does not hold to verilog/.
+It extracts, characterises, runs the Monte Carlo of the LVF delay arcs, writes the Liberty and the Verilog models, runs the direct-run constraint check on every flip-flop's D, SCD, SCE and DE setup and hold and the sigma check, runs `signoff run signoff/release.toml`, writes the kit report of the release, doc/kit_errors_release.txt, runs the skew study of every sequential cell (every global corner with every skew case, at the fastest and the middle point of the constraint grid) into doc/skew_release.txt with its bar charts in build/release/skew/plots, and ends with the Monte Carlo and sensitivity reports of dfxtp_2 in build/release, which gate nothing and so are not CI stages. `make release-samples` copies its Liberty to lib/release/ and the Verilog models of the release cells that the CI sample does not hold to verilog/.
 
 Run the skew study of dfxtp_2, setup and hold with the clock inverters or the pass devices skewed inside the global corners, at the rows of Tables 1 and 2 of the first reference document (about 4 core-minutes, a CI stage), into doc/skew_dfxtp_2.txt:
 
