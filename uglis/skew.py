@@ -429,7 +429,9 @@ def plot(result, folder):
     written = []
     for cell in dict.fromkeys(entry["cell"] for entry in entries):
         points = list(dict.fromkeys(entry["point"] for entry in entries if entry["cell"] == cell))
-        figure, axes = pyplot.subplots(len(points), 4, figsize=(16, 4.5 * len(points)), squeeze=False)
+        cases = len({(entry["label"], entry["case"]) for entry in entries if entry["cell"] == cell})
+        figure, axes = pyplot.subplots(len(points), 4, figsize=(max(16, 0.55 * cases * 4 / 3), 4.5 * len(points)),
+                                       squeeze=False)
         for row, point in enumerate(points):
             for place, (check, edge) in enumerate((check, edge) for check in CHECKS for edge in EDGES):
                 members = column(entries, cell, point, check, edge)
@@ -442,7 +444,7 @@ def plot(result, folder):
                 axis.axhline(1.0 if head["value"] > 0 else -1.0, color="tab:red", linewidth=0.8)
                 axis.axhline(0.0, color="black", linewidth=0.5)
                 axis.set_xticks(range(len(members)))
-                axis.set_xticklabels(names, rotation=90, fontsize=7)
+                axis.set_xticklabels(names, rotation=90, fontsize=6)
                 axis.set_title(f"{check} {edge}, {point} point", fontsize=9)
                 axis.set_ylabel("ratio to the worst global corner")
         figure.suptitle(f"{cell} skew study, {VDD:.2f} V, {TEMPERATURE:g} C (grey: global corners)")
