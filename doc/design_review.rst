@@ -251,8 +251,8 @@ The shared design review holds findings 13 to 29, from the first build, from a r
    * - 25
      - From run S, a second history for every setup and hold search, the Cinv fault, the skew matrix and constraint Monte Carlo would bring the two-core CI to about 68 minutes.
      - high
-     - A grid point is searched in full under the closed history and the open history is run at that figure, searched on only where it fails, so the second history costs about two runs a point rather than a search. The skew study, constraint Monte Carlo and the Cinv fault are not built yet and keep their rows.
-     - The two-core CI run of the Results section, with its stage times in the Budget section. Rows ``plan:skew``, ``plan:lvf:tables`` and ``plan:fault:cinv-length``.
+     - A grid point is searched in full under the closed history and the open history is run at that figure, searched on only where it fails, so the second history costs about two runs a point rather than a search. CI runs only the rows of Tables 1 and 2 of the skew study, for dfxtp_2 at the fastest point, and the full matrix belongs to the release build. The Cinv fault searches again only the 38 setup entries that the direct-run check reads. Constraint Monte Carlo is not built yet and keeps its row.
+     - The two-core CI run AR, with its stage times in the Budget section of the manual. Row ``plan:lvf:tables``.
    * - 26
      - Constraint Monte Carlo needs over 10,000 transients in CI, and a draw searched under another history than its nominal value biases the sigma.
      - high
@@ -271,8 +271,8 @@ The shared design review holds findings 13 to 29, from the first build, from a r
    * - 29
      - The combined library's sf and fs sections drive opposite to their labels.
      - medium
-     - Not built; the skew study comes with its own issue.
-     - Row ``plan:skew``.
+     - The skew study labels each section by the measured drive of nfet_01v8 and pfet_01v8_hvt against tt and fails where a drive contradicts the expected label. The kit's fs section stands for the document's SF and its sf section for the document's FS (manual, Skew study).
+     - tests/test_skew.py, the labels of tt, sf and fs from their measured drives, the architecture's currents within 0.5%, and a contradicting label that fails. The drive table of doc/skew_dfxtp_2.txt (run AR).
    * - 30
      - Four corners of four dfxtp_2 constraint tables at 200 draws cost about 17 minutes on two cores against a 6 minute row, and eight points cannot fill the tables.
      - high
@@ -404,3 +404,33 @@ The review after the first landing brought the cases C1, C4, C5 and C8 to C11. C
      - high
      - Constraint and recovery runs settle from a 3 ns window (manual, Measurements).
      - tests/test_second_simulation.py, the search's runs against the direct-run deck at the fastest point of edfxtp_1 D hold rise and of sdfxbp_1 SCD setup fall, and release run AN, whose direct-run check passed every point of the five flip-flops.
+
+Findings of the skew study
+--------------------------
+
+The skew study of issue 11 met the cases below. Runs AR and AS are named in the manual's section Skew study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No global corner bounds setup. Inside a corner, the Cinv A NMOS and the Cinv B PMOS made fast (Skew 1) give the worst setup in every column of every cell at both points, 1.06 to 1.90 times the worst global corner's figure, and 1.14 (rise) and 1.43 (fall) times for dfxtp_2 at the fastest point.
+     - high
+     - None in the written library yet, which holds tt_025C_1v80 with the sigma of the delay arcs only. The study reports the gap by cell, point and column. The constraint sigma of the LVF tables is the part of the plan that must cover it.
+     - doc/skew_dfxtp_2.txt (run AR) and doc/skew_release.txt (run AS). Row ``plan:lvf:tables``.
+   * - S2
+     - No global corner bounds hold. The same two devices made slow (Skew 2) give the worst hold in every column, and in eight columns of dfxtp_2, dfrtp_1, dfstp_4 and dlxtn_1 they turn hold positive where every global corner's hold is negative, by up to 101.5 ps (dfxtp_2 hold rise at the middle point, -38.68 ps at FS and +62.86 ps at FS(Skew 2)).
+     - high
+     - As for S1.
+     - doc/skew_release.txt (run AS). Row ``plan:lvf:tables``.
+   * - S3
+     - The rows of the document's Table 2 miss the worst hold fall of dfxtp_2, dfrtp_1, dfstp_4 and sdfxbp_1, which comes from SF(Skew 2). CI runs those rows only, so its report names FF(Skew 2) at +5.78 ps for dfxtp_2 at the fastest point, where the full matrix finds +10.04 ps.
+     - medium
+     - The release build runs the full matrix at both points for every cell. The manual says that the CI report's worst row is the worst of the document's rows.
+     - doc/skew_release.txt (run AS).
