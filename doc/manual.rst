@@ -1,7 +1,7 @@
 UGLIS manual
 ============
 
-UGLIS characterises sequential cells of sky130_fd_sc_hd with ngspice and writes Liberty and Verilog models for them. This release builds the CI sample, the flip-flop sky130_fd_sc_hd__dfxtp_2 and the support cell sky130_fd_sc_hd__inv_1, and the release library, which adds the flip-flops sky130_fd_sc_hd__dfrtp_1, dfstp_4, sdfxbp_1 and edfxtp_1 and the latch sky130_fd_sc_hd__dlxtn_1. The delay arcs of dfxtp_2 and inv_1 carry LVF sigma, and the rest holds nominal values only. Its written library holds tt_025C_1v80. The other two library corners of the specification miss the kit median bound and are left out, as the Corners section describes. The plan for the whole library is in the project's architecture. Everything the plan holds that is not built yet stands in signoff/pending.
+UGLIS characterises sequential cells of sky130_fd_sc_hd with ngspice and writes Liberty and Verilog models for them. This release builds the CI sample, the flip-flop sky130_fd_sc_hd__dfxtp_2 and the support cell sky130_fd_sc_hd__inv_1, and the release library, which adds the flip-flops sky130_fd_sc_hd__dfrtp_1, dfstp_4, sdfxbp_1 and edfxtp_1 and the latch sky130_fd_sc_hd__dlxtn_1. The delay arcs of dfxtp_2 and inv_1 carry LVF sigma, and the rest holds nominal values only. The skew study measures setup and hold of every sequential cell with its clock inverters or pass devices skewed inside the five global corners. Its written library holds tt_025C_1v80. The other two library corners of the specification miss the kit median bound and are left out, as the Corners section describes. The plan for the whole library is in the project's architecture. Everything the plan holds that is not built yet stands in signoff/pending.
 
 Every number in a written model comes from the project's own ngspice runs. No table is taken from a shipped library, a failed run never receives a default, and no tolerance is widened to pass. The kit's Liberty is read for its header definitions and for the index values of each cell's own tables, and its table values are read only by the sign-off's comparison with the kit.
 
