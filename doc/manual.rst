@@ -328,12 +328,21 @@ A damaged cache entry is never read as a value. The command names it, for exampl
    * - models/reference.CORNER.csv
      - kit-report
      - it is missing, is not text, has other columns, or holds a row with another number of fields, a cell, timing type or table that is not one name, a table of no arc class, or a value that is not a number, each row named by its line
+   * - the kit's continuous models, parameters_fet and models_global files, and the legacy model file of special_nfet_01v8
+     - skew
+     - the other corner's section does not include one of them, or none of them holds a skewed device's model; a section's drive contradicts its label in ``skew.KIT_LABELS``; a worst global value lies within 0.1 ps of zero
+   * - build/char/CELL/CORNER.json for ``remeasure``
+     - remeasure
+     - it is missing, cut short, not a record of that cell, or does not hold exactly one group of a named table; an unknown table name is refused before any run
+   * - ``--rows``, ``--points``
+     - skew
+     - the value is not tables or matrix, or not fastest or both
    * - ``--workers``, ``--draws``, ``--repeats`` (``WORKERS``, ``LVF_WORKERS``)
      - the commands that take them
      - the value is not a whole number of one or more
    * - ``--corners``, ``--corner``, ``--cells``
      - the commands that take them
-     - the list has an empty name, a corner is not in the configuration, a cell is not among its cells (for lvf, among the cells with an LVF arc), or a one-corner command gets two
+     - the list has an empty name, a corner is not in the configuration, a cell is not among its cells (for lvf, among the cells with an LVF arc, and for skew, among its sequential cells), or a one-corner command gets two
 
 ``uglis graph`` reads the netlist from the ``--build`` folder and names it in its one line, for example ``uglis graph: build/extracted/sky130_fd_sc_hd__sdfxbp_1.spice: no netlist``. The bench reader, which the simulating commands and the Verilog writer share, reads a subcircuit cut short at a line boundary as sound when every line left is a known device or capacitor line, because it stops at .ends and does not require one. tests/test_bad_input.py keeps that case of edfxtp_1 and dfstp_4 as an expected failure.
 
