@@ -923,7 +923,7 @@ Five planted faults are built, in six [[fault]] entries of signoff/uglis.toml, a
 
 tests/faults/cinv_length.patch doubles the length of the Cinv A NMOS of dfxtp_2, X25 with gate CLK and output a_27_47, in every deck that characterisation renders. The bench gives each gate net one length parameter, so the patch writes that one device with twice the parameter of CLK. Its entry's build, ``uglis remeasure --corner tt_025C_1v80 --tables setup_rise,setup_fall``, searches again only the grid entries that the direct-run check reads in the two setup tables of dfxtp_2: each of its grid points and the grid points around each of its points between grid lines, 19 entries a table. It runs the characterisation's own job for a grid point, under every history with the pass-fail search, from the record's value, writes the new figures into build/char/CELL/CORNER.json and writes the corner's Liberty again with the code of ``uglis liberty``. The check's decks read the extracted netlist as it is, so its command, the check of the two setup tables, must fail. On the fixture netlist the same search moves setup at (0.01 ns, 0.01 ns) from 72.37 ps to 56.48 ps (rise) and from 114.65 ps to 93.56 ps (fall) (tests/test_remeasure.py, run AT). In run AT, on a copy of the CI build of run AQ with the patch applied and two cores, the remeasure took 83.6 s and the check 99.5 s, and the check passed none of its 18 points. On the clean copy it passed all 18, and the remeasure moved no entry by more than 0.077 ps.
 
-``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source, and its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. The decks are plain decks from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. A point has six transient runs, three under each data history of the section Data histories: the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. The grid points of a table run in one deck and its points between grid lines in another, so that ngspice loads the models twice a table and setting, not once a point, and the measurement names of such a deck start with the point's place in it, p0_ to p4_. A point whose runs cannot be judged is an error on its own line, and a deck that fails is an error on the line of each of its points. The check builds its own stimulus and imports nothing from uglis/measure. Its open history ends the previous data ramp at least 1 ns before the clock edge that captures its value, and its closed history at least 1 ns before the clock falls. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side judges them by the pushout criterion, each history against 1.10 times its own reference. A point passes when the inside run passes under both histories and the outside run fails under one history at least. A correct table holds the worse history, under which its outside run fails, while under the benign history the outside run can pass, and between grid lines the check cannot tell which history the table holds. The report line gives each history's results and reference and names the histories under which the outside run failed. CI checks dfxtp_2, and the release build the five flip-flops. The check gates CI. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, which led to the split grids. On the copy of the CI sample of commit 4d59576 in tests/cases/direct, characterised under one history, 34 of 36 points pass: at hold fall (1.5, 1.5) and (1.4, 1.4) ns the inside run fails under the closed history, with 553.81 ps against a limit of 552.41 ps and 547.04 ps against 545.87 ps, and passes under the open one. One point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) ns 17 s against 11 s with one history.
+``uglis check-constraints --corner CORNER --cell CELL`` (``make check-constraints``) checks the written D setup and hold of dfxtp_2 and dfrtp_1 against direct runs. The deck of dfrtp_1 holds RESET_B at vdd by a DC source, and its recovery and removal are not checked by direct runs yet. Its points are fixed for each of the four tables: the corners and the centre of the kit's 3 by 3 index (0.01, 0.5 and 1.5 ns on both axes) and four points between grid lines, (0.07, 0.07), (0.3, 1.2), (0.9, 0.2) and (1.4, 1.4) ns of CLK and D transition. The decks are plain decks from decks/direct_constraint.sp.j2, run by ``ngspice -b`` on the extracted netlist as it is. A point has six transient runs, three under each data history of the section Data histories: the data edge at a large offset, 2 ps inside the written value and 2 ps outside it. The grid points of a table run in one deck and its points between grid lines in another, so that ngspice loads the models twice a table and setting, not once a point, and the measurement names of such a deck start with the point's place in it, ``p0_`` to ``p4_``. A point whose runs cannot be judged is an error on its own line, and a deck that fails is an error on the line of each of its points. The check builds its own stimulus and imports nothing from uglis/measure. Its open history ends the previous data ramp at least 1 ns before the clock edge that captures its value, and its closed history at least 1 ns before the clock falls. ``meas`` prints clock-to-Q and Q at three moments for each run, and the Python side judges them by the pushout criterion, each history against 1.10 times its own reference. A point passes when the inside run passes under both histories and the outside run fails under one history at least. A correct table holds the worse history, under which its outside run fails, while under the benign history the outside run can pass, and between grid lines the check cannot tell which history the table holds. The report line gives each history's results and reference and names the histories under which the outside run failed. CI checks dfxtp_2, and the release build the five flip-flops. The check gates CI. In the first slice, with constraint grids of at most 9 points an index, 33 of 36 points passed, which led to the split grids. On the copy of the CI sample of commit 4d59576 in tests/cases/direct, characterised under one history, 34 of 36 points pass: at hold fall (1.5, 1.5) and (1.4, 1.4) ns the inside run fails under the closed history, with 553.81 ps against a limit of 552.41 ps and 547.04 ps against 545.87 ps, and passes under the open one. One point's batch run took 8 to 26 s, the hold fall point at (1.4, 1.4) ns 17 s against 11 s with one history.
 
 The check also covers every constrained pin of the three newer flip-flops: D of dfstp_4, D, SCD and SCE of sdfxbp_1, and D and DE of edfxtp_1. A pin is run under each of its settings in uglis/cells.py and under both data histories, so a point of SCE or DE has four variants, in two decks of one setting each. Every input other than CLK and the constrained pin has its own source: a DC level for a held input or a setting's level, and a PWL wave for D in a stored setting of DE. A stored setting first writes its value with one clock edge, with D at the stored value and DE high. D stays at that value through the first clock edge of the usual sequence and then moves, with a 0.01 ns transition, in the middle of the clock's high phase. Q's old and new values come from the cell's next_state, so under SCE setup rise Q rises in the setting d0_scd1 and falls in d1_scd0. Where the measured edge leaves Q as it was (DE setup fall and DE hold rise), there is no clock-to-Q. There ``meas`` prints the maximum and minimum of Q from the measured clock edge to the end of the window, and a run passes when Q stays within 10% of vdd of its level. The reference run at the large offset must stay there too, or the point is an error. Every output carries 0.5 fF, Q_N of sdfxbp_1 included, and the subcircuit's ports must be exactly the cell's inputs, outputs and supplies. A point passes when the inside run passes under every variant and the outside run fails under one variant at least. At a grid point the check reads from build/char/CELL/CORNER.json which setting and history the table holds, and the outside run must fail under that variant (design review, finding 27). Where the record's value is not the written one, the line says so and that rule is not applied. The D tables keep their names (setup_rise and so on), and the tables of the other pins carry the pin's name first, as SCE_setup_rise. ``--pins`` selects pins, ``--processes`` runs up to 8 ngspice processes (3 by default), and ``--record`` names another characterisation record. Before the decks were grouped, one point took 10 to 19 s on this machine for one setting of sdfxbp_1 and 20 to 53 s for the two settings of SCE, and a full check of sdfxbp_1 ran 144 decks in about 38 core-minutes. Grouped, it runs 32 decks, one for each table, setting and kind of point. The tests in tests/test_direct_constraints.py run the check at (0.01 ns, 0.01 ns) on SCE setup rise of sdfxbp_1 and on DE hold fall and DE setup fall of edfxtp_1, judged on figures of the measurement code, and each passes inside under every variant and fails outside under the variant that the measurement named the worst. Those points are also the second simulation of the new kinds of figure.
 
