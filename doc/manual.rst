@@ -956,7 +956,7 @@ These rules come from the design review (doc/design_review.rst) and bind the par
 Results of the CI build
 -----------------------
 
-The runs below give the figures of this release. Run AR is .ci/run on a fresh clone of commit d20b4ee with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release skew run AS and the runs of the Cinv fault used other cores. It took 2,562 s and ended with exit status 0, SIGNOFF OPEN. It rebuilt the committed samples unchanged and gave the results below, with the skew study and the sixth [[fault]] entry, the Cinv length fault, both new. Run AU, the same on commit 3693487 on a machine otherwise idle, took 2,514 s and ended with exit status 0, SIGNOFF OPEN, with the same figures in every row below but the unit tests, 1,281 passed with 10 expected failures, and its skew study printed doc/skew_dfxtp_2.txt byte for byte. Run AM is .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AN used the other six. It took 2,805 s, and its signoff failed the rebuilt check alone, because the settling window of the section Measurements moved the constraint values and the committed samples were those of run AF. The library, models, grid report and kit report of run AM are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AO, the same on commit db3b3ef, rebuilt them unchanged and gave the results below. It ended with exit status 0 after 2,797 s, SIGNOFF OPEN. Run AG is the same on commit 4c1ad8d, which rebuilt run AF's samples unchanged, with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. The Monte Carlo and sensitivity stages were gone from CI in run AG, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
+The runs below give the figures of this release. Run AR is .ci/run on a fresh clone of commit d20b4ee with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release skew run AS and the runs of the Cinv fault used other cores. It took 2,562 s and ended with exit status 0, SIGNOFF OPEN. It rebuilt the committed samples unchanged and gave the results below, with the skew study and the sixth [[fault]] entry, the Cinv length fault, both new. Run AU, the same on commit 3693487 on a machine otherwise idle, took 2,514 s and ended with exit status 0, SIGNOFF OPEN, with the same figures in every row below but the unit tests, 1,281 passed with 10 expected failures, and the faults' time, 338 s, and its skew study printed doc/skew_dfxtp_2.txt byte for byte. Run AM is .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AN used the other six. It took 2,805 s, and its signoff failed the rebuilt check alone, because the settling window of the section Measurements moved the constraint values and the committed samples were those of run AF. The library, models, grid report and kit report of run AM are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AO, the same on commit db3b3ef, rebuilt them unchanged and gave the results below. It ended with exit status 0 after 2,797 s, SIGNOFF OPEN. Run AG is the same on commit 4c1ad8d, which rebuilt run AF's samples unchanged, with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. The Monte Carlo and sensitivity stages were gone from CI in run AG, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
 
 .. list-table::
    :header-rows: 1
