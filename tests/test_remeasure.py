@@ -163,3 +163,9 @@ def test_the_doubled_cinv_length_moves_the_fastest_setup_past_the_check_bound(tm
         print(f"setup {edge} at (0.01 ns, 0.01 ns): clean {clean[edge]['pushout'] * 1e3:.2f} ps "
               f"({clean[edge]['history']}), patched {moved[edge]['pushout'] * 1e3:.2f} ps ({moved[edge]['history']})")
         assert abs(moved[edge]["pushout"] - clean[edge]["pushout"]) > 0.002
+
+
+@pytest.mark.parametrize("value, expected", [(0.005, [0.01, 0.05]), (2.0, [1.0, 1.5]), (1.2, [1.0, 1.5]), (0.5, [0.5])],
+                         ids=["below the index", "past the index", "last interval", "on a grid line"])
+def test_the_points_around_a_value_are_those_that_interpolation_reads(value, expected):
+    assert remeasure.around(value, INDEX_1) == expected

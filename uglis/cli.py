@@ -398,9 +398,7 @@ def command_histories(arguments):
 
 
 def command_skew(arguments):
-    from uglis import skew
-
-    from uglis import cells, kit
+    from uglis import cells, kit, skew
 
     kit_name, _, configured = config.project(arguments.config)
     sequential = [name for name in configured if cells.cell(kit.kit(kit_name).cell_name(name)).kind != "combinational"]

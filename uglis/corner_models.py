@@ -30,7 +30,7 @@ def one_include(includes, pattern, process):
     return found[0]
 
 
-def subcircuit(text, model, where):
+def subcircuit(text, model):
     """The lines of .subckt MODEL to its .ends."""
     match = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\s*\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
@@ -93,7 +93,7 @@ def rename(text, names, process):
 def continuous_variant(includes, model, process):
     """({renamed term: value}, subcircuit) of a continuous model, or None where the continuous models lack it."""
     fets = one_include(includes, r"^models_fet\.spice$", process)
-    body = subcircuit(fets.read_text(errors="replace"), model, fets.name)
+    body = subcircuit(fets.read_text(errors="replace"), model)
     if body is None:
         return None
     parameters = parameter_file(one_include(includes, rf"^parameters_fet_{process}\.spice$", process))
@@ -112,7 +112,7 @@ def legacy_variant(includes, model, process):
     files = [(corner.parent / name).resolve() for name in names if Path(name).name == f"{model}__{process}.pm3.spice"]
     if len(files) != 1:
         return None
-    body = subcircuit(files[0].read_text(errors="replace"), model, files[0].name)
+    body = subcircuit(files[0].read_text(errors="replace"), model)
     if body is None:
         raise ModelError(f"{files[0].name}: no .subckt {model}")
     return {}, rename_subcircuit(body, model, process)

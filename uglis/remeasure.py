@@ -1,17 +1,17 @@
 import json
 from pathlib import Path
 
-from uglis import cells, characterise, files
+from uglis import cells, characterise, files, tables
 from uglis.verify import constraints
 
 
 def around(value, index):
-    """The index values that interpolation at `value` reads: the value itself on a grid line, else those beside it."""
+    """The index values that interpolation at `value` reads: the value itself on a grid line, else the two ends of
+    the interval that the interpolation takes."""
     if value in index:
         return [value]
-    below = [entry for entry in index if entry < value]
-    above = [entry for entry in index if entry > value]
-    return ([max(below)] if below else []) + ([min(above)] if above else [])
+    position = tables.interval(index, value)
+    return [index[position], index[position + 1]]
 
 
 def selected(table):

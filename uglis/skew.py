@@ -241,11 +241,13 @@ def study(cell_names, build, workers, rows="tables", points="fastest", kit_name=
     jobs = []
     entries = []
     for cell, netlist, groups, constraints in plans:
+        bases = {}
         for (label, case), checks in cases.items():
             corner = study_corner(sections[label])
-            base = bench.render(cell.name, corner, netlist, folder / "decks", kit_name,
-                                settings=json.dumps(characterise.SETTINGS, sort_keys=True))
-            deck = skew_deck(base, skewed(groups, case), variants, case, folder / "decks")
+            if label not in bases:
+                bases[label] = bench.render(cell.name, corner, netlist, folder / "decks", kit_name,
+                                            settings=json.dumps(characterise.SETTINGS, sort_keys=True))
+            deck = skew_deck(bases[label], skewed(groups, case), variants, case, folder / "decks")
             for check in checks:
                 for edge in EDGES:
                     group = constraints[(check, edge)]
@@ -260,7 +262,6 @@ def study(cell_names, build, workers, rows="tables", points="fastest", kit_name=
         group = entry.pop("group")
         figures = result[0]
         entry["value"] = characterise.value_of(group, figures, group.tables[0])
-        entry["criterion"] = "passfail" if "pushout" not in figures else group.point.get("criterion", "pushout")
         for name in ("pushout", "passfail", "history", "setting"):
             if name in figures:
                 entry[name] = figures[name]

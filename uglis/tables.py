@@ -5,7 +5,8 @@ class TableError(ValueError):
     pass
 
 
-def _interval(index, x):
+def interval(index, x):
+    """The first position of the interval that interpolation at x reads, the end interval outside the index."""
     if len(index) < 2:
         raise TableError("an index needs two values to interpolate")
     if any(b <= a for a, b in zip(index, index[1:])):
@@ -18,7 +19,7 @@ def linear(index, values, x):
     """Linear interpolation, extrapolated from the end intervals as OpenSTA does."""
     if len(index) != len(values):
         raise TableError("index and values differ in length")
-    i = _interval(index, x)
+    i = interval(index, x)
     share = (x - index[i]) / (index[i + 1] - index[i])
     return values[i] + share * (values[i + 1] - values[i])
 
@@ -27,8 +28,8 @@ def bilinear(index_1, index_2, values, x, y):
     """Bilinear interpolation on values[i][j] at (index_1[i], index_2[j]), extrapolated outside the grid."""
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise TableError("table shape does not match its indices")
-    i = _interval(index_1, x)
-    j = _interval(index_2, y)
+    i = interval(index_1, x)
+    j = interval(index_2, y)
     u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
     v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
     return (
