@@ -433,4 +433,4 @@ The skew study of issue 11 met the cases below. Runs AR and AS are named in the 
      - The rows of the document's Table 2 miss the worst hold fall of dfxtp_2, dfrtp_1, dfstp_4 and sdfxbp_1, which comes from SF(Skew 2). CI runs those rows only, so its report names FF(Skew 2) at +5.78 ps for dfxtp_2 at the fastest point, where the full matrix finds +10.04 ps.
      - medium
      - The release build runs the full matrix at both points for every cell. The manual says that the CI report's worst row is the worst of the document's rows.
-     - doc/skew_release.txt (run AS).
+     - doc/skew_release.txt (run AS). Row ``plan:skew:ci-rows``.
