@@ -956,7 +956,7 @@ These rules come from the design review (doc/design_review.rst) and bind the par
 Results of the CI build
 -----------------------
 
-The runs below give the figures of this release. Run AR is .ci/run on a fresh clone of commit d20b4ee with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release skew run AS and the runs of the Cinv fault used other cores. It took 2,562 s and ended with exit status 0, SIGNOFF OPEN. It rebuilt the committed samples unchanged and gave the results below, with the skew study and the sixth [[fault]] entry, the Cinv length fault, both new. Run AU, the same on commit 3693487 on a machine otherwise idle, took 2,514 s and ended with exit status 0, SIGNOFF OPEN, with the same figures in every row below but the unit tests, 1,281 passed with 10 expected failures, and the faults' time, 338 s, and its skew study printed doc/skew_dfxtp_2.txt byte for byte. Run AM is .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AN used the other six. It took 2,805 s, and its signoff failed the rebuilt check alone, because the settling window of the section Measurements moved the constraint values and the committed samples were those of run AF. The library, models, grid report and kit report of run AM are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AO, the same on commit db3b3ef, rebuilt them unchanged and gave the results below. It ended with exit status 0 after 2,797 s, SIGNOFF OPEN. Run AG is the same on commit 4c1ad8d, which rebuilt run AF's samples unchanged, with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. The Monte Carlo and sensitivity stages were gone from CI in run AG, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
+The runs below give the figures of this release. Run AR is .ci/run on a fresh clone of commit d20b4ee with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release skew run AS and the runs of the Cinv fault used other cores. It took 2,562 s and ended with exit status 0, SIGNOFF OPEN. It rebuilt the committed samples unchanged and gave the results below, with the skew study and the sixth [[fault]] entry, the Cinv length fault, both new. Run AU, the same on commit 3693487 on a machine otherwise idle, took 2,514 s and ended with exit status 0, SIGNOFF OPEN, with the same figures in every row below but the unit tests, 1,281 passed with 10 expected failures, and the faults' time, 338 s, and its skew study printed doc/skew_dfxtp_2.txt byte for byte. Run AV, the same on commit 1a5d3c1, the last commit that changes code, took 2,421 s and ended with exit status 0, SIGNOFF OPEN, with 1,285 unit tests passed and 10 expected failures, the faults in 324 s, and the same figures and report otherwise. Run AM is .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AN used the other six. It took 2,805 s, and its signoff failed the rebuilt check alone, because the settling window of the section Measurements moved the constraint values and the committed samples were those of run AF. The library, models, grid report and kit report of run AM are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AO, the same on commit db3b3ef, rebuilt them unchanged and gave the results below. It ended with exit status 0 after 2,797 s, SIGNOFF OPEN. Run AG is the same on commit 4c1ad8d, which rebuilt run AF's samples unchanged, with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. The Monte Carlo and sensitivity stages were gone from CI in run AG, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
 
 .. list-table::
    :header-rows: 1
@@ -1250,7 +1250,7 @@ Run AR, .ci/run on a fresh clone of commit d20b4ee in the same way, beside the r
      - 2,503
      - 36 min (2,160 s)
 
-Run AU, on commit 3693487 in the same way on a machine otherwise idle, took 2,514 s and ended with exit status 0. Its benchmark line read ``load 4.5995 s, transient 0.1827 s, search 0.1826 s, batch 9.0957 s, draw 0.0682 s``, and its seven budgeted stages took 2,459 s: unit tests 202 s, characterise 1,348 s, lvf 174 s, constraint check 161 s, sigma check 110 s, skew study 120 s and signoff run 344 s, of which the six faults 338 s.
+Run AU, on commit 3693487 in the same way on a machine otherwise idle, took 2,514 s and ended with exit status 0. Its benchmark line read ``load 4.5995 s, transient 0.1827 s, search 0.1826 s, batch 9.0957 s, draw 0.0682 s``, and its seven budgeted stages took 2,459 s: unit tests 202 s, characterise 1,348 s, lvf 174 s, constraint check 161 s, sigma check 110 s, skew study 120 s and signoff run 344 s, of which the six faults 338 s. Run AV, on commit 1a5d3c1 in the same way, took 2,421 s, with the benchmark line ``load 3.3374 s, transient 0.1663 s, search 0.1673 s, batch 9.1401 s, draw 0.0665 s`` and 2,372 s for the seven budgeted stages: unit tests 169 s, characterise 1,338 s, lvf 170 s, constraint check 145 s, sigma check 106 s, skew study 116 s and signoff run 328 s.
 
 In run AT, on a copy of the CI build of run AQ on two cores, the Cinv length fault's own parts took 82.9 s for the clean check, 83.6 s for the remeasure and 99.5 s for the patched check, 266 s in all against its 5 minutes. Inside run AR's signoff the six faults took 329 s, against 159 s for five faults in run AM.
 
