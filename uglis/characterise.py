@@ -11,7 +11,11 @@ SETTINGS = {
     "constraint_load": 0.0005,
     "capacitance_slew": 0.05,
 }
-DELAY_BOUND = (5.0, 2.0)
+# delay and slew grids keep their midpoints at three quarters of the limit, as constraints do, because the largest
+# interpolation error can lie between the checked points: inside one inv_1 cell_fall grid cell it lay 10% of the
+# limit above the cell's centre, which stood at the limit itself
+DELAY_BOUND = (3.75, 1.5)
+DELAY_LIMIT = (5.0, 2.0)
 # the direct-run check places the data edge 2 ps either side of the written value, so the grid keeps
 # interpolation 0.5 ps inside that margin for the search's 0.1 ps resolution and the solver's step noise
 CONSTRAINT_BOUND = (0.0, 1.5)
@@ -65,7 +69,8 @@ class Group:
 
     def __post_init__(self):
         if self.limit is None:
-            self.limit = CONSTRAINT_LIMIT if self.bound == CONSTRAINT_BOUND else self.bound
+            limits = {CONSTRAINT_BOUND: CONSTRAINT_LIMIT, DELAY_BOUND: DELAY_LIMIT}
+            self.limit = limits.get(self.bound, self.bound)
 
     def grid_points(self):
         if self.index_2:

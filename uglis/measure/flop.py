@@ -127,7 +127,8 @@ def clock_to_q(session, slew, load, output=None):
         third = second + span
         clock = Wave(session.vdd).edge(first, full).edge(first + span / 2, full)
         clock.edge(second, full).edge(second + span / 2, full).edge(third, full)
-        data = Wave(session.vdd).edge(first + 0.75 * span, FAST_EDGE).edge(second + 0.75 * span, FAST_EDGE)
+        # data moves with the falling clock, half a span clear of the setup and hold windows of both rising edges
+        data = Wave(session.vdd).edge(first + span / 2, FAST_EDGE).edge(second + span / 2, FAST_EDGE)
         stop = third + span
         quiet = [(second - full / 2, inverse), (third - full / 2, not inverse), (stop, inverse)]
         return {cell.clock: clock, cell.data: data}, stop, quiet
@@ -531,12 +532,10 @@ class PulseWidth:
         first = full + 0.1e-9
         second = first + span
         clock = Wave(session.vdd).edge(first, full)
-        data = Wave(session.vdd, 1 - value)
         if self.level == "high":
             clock.edge(first + span / 2, full)
-            data.edge(first + 0.75 * span, FAST_EDGE)
-        else:
-            data.edge(first + 0.5 * span, FAST_EDGE)
+        # data moves half a span before the pulse, clear of the setup window of the capturing edge
+        data = Wave(session.vdd, 1 - value).edge(first + span / 2, FAST_EDGE)
         clock.pulse(second, width, full)
         stop = second + width + span
         waves = {session.cell.clock: clock, session.cell.data: data}
