@@ -147,7 +147,7 @@ signoff: $(LIBRARIES)
 
 # simulation-heavy test files run in a second pytest process beside the rest, so that two cores share the tests
 TESTS_APART = tests/test_engine.py tests/test_monte_carlo.py tests/test_second_simulation.py tests/test_latch.py \
-	tests/test_asynchronous.py tests/test_transform.py
+	tests/test_asynchronous.py tests/test_transform.py tests/test_direct_delays.py
 
 test:
 	@log=$$(mktemp); status=0; \

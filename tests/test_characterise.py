@@ -1,7 +1,8 @@
 import pytest
 
 from uglis import characterise
-from uglis.characterise import CONSTRAINT_BOUND, DELAY_BOUND, MAXIMUM_CONSTRAINT_INDEX, MAXIMUM_INDEX, Characterisation, Group
+from uglis.characterise import (CONSTRAINT_BOUND, DELAY_BOUND, DELAY_LIMIT, MAXIMUM_CONSTRAINT_INDEX, MAXIMUM_INDEX,
+                                Characterisation, Group)
 
 SLEWS = [0.01, 0.5, 1.5]
 LOADS = [0.0005, 0.01, 0.3]
@@ -152,19 +153,47 @@ def filled_delay(figure, miss):
     return group
 
 
+def test_delay_working_bound_lies_inside_the_specification_limit():
+    assert DELAY_BOUND == (3.75, 1.5) and DELAY_LIMIT == (5.0, 2.0)
+    assert delay_group().limit == DELAY_LIMIT and constraint_group().limit == (0.0, 2.0)
+
+
 @pytest.mark.parametrize("figure, governs", [(large_delay, "percent"), (small_delay, "picoseconds")])
-def test_delay_bound_is_the_larger_of_five_percent_and_two_picoseconds(figure, governs):
+def test_delay_working_bound_is_the_larger_of_three_and_three_quarter_percent_and_one_and_a_half_picoseconds(figure, governs):
     value = figure()(*POINT)
     threshold = delay_threshold(value)
     if governs == "percent":
-        assert threshold > 0.002 * 1.05
+        assert threshold > 0.0015 * 1.05
     else:
-        assert value * 0.05 < 0.002 * 0.95 and threshold == 0.002
+        assert value * 0.0375 < 0.0015 * 0.95 and threshold == 0.0015
     below = judged(filled_delay(figure(), 0.98 * threshold))
     assert below.index_1 == SLEWS and below.added == []
     above = judged(filled_delay(figure(), 1.02 * threshold))
     assert above.index_1 == [0.01, 0.255, 0.5, 1.5]
-    assert above.added[0]["allowed_ns"] == pytest.approx(max(0.05 * (value + 1.02 * threshold), 0.002))
+    assert above.added[0]["allowed_ns"] == pytest.approx(max(0.0375 * (value + 1.02 * threshold), 0.0015))
+
+
+def test_a_delay_midpoint_at_the_limit_itself_splits():
+    # the inv_1 cell_fall grid cell of the repair: its centre missed by 6.83 ps with 6.83 ps allowed, while
+    # (1.35 ns, 5.6 fF) inside the same cell missed by 6.56 ps with 5.94 ps allowed
+    value = large_delay()(*POINT)
+    at_limit = value * 0.05 / (1 - 0.05)
+    group = judged(filled_delay(large_delay(), at_limit))
+    assert group.index_1 == [0.01, 0.255, 0.5, 1.5] and group.misses == []
+
+
+@pytest.mark.parametrize("share, splits", [(0.85, False), (0.98, False), (1.02, True)],
+                         ids=["over the working bound", "just under the limit", "just past the limit"])
+def test_a_spent_delay_budget_splits_only_past_the_five_percent_limit(share, splits):
+    value = large_delay()(*POINT)
+    limit = delay_threshold(value, DELAY_LIMIT)
+    group = judged(filled_delay(large_delay(), share * limit), spent=True)
+    if splits:
+        assert group.index_1 == [0.01, 0.255, 0.5, 1.5] and group.misses == []
+        assert group.added[0]["past_cap"] is True
+    else:
+        assert group.index_1 == SLEWS and group.added == []
+        assert [(m["interval"], m["over_limit"]) for m in group.misses] == [([0.01, 0.5], False)]
 
 
 def test_five_percent_is_of_the_measured_value_not_two_picoseconds_alone():
@@ -196,9 +225,9 @@ def test_judge_records_the_worst_point(order):
 
 def test_judge_worst_is_by_excess_over_the_allowed_error():
     group = delay_group()
-    # 68 ps on 1.21 ns is the larger error but exceeds its allowed error by less than 7 ps on 12 ps
+    # 51 ps on 1.21 ns is the larger error but exceeds its allowed error by less than 7 ps on 12 ps
     large, small = (0.255, 0.3), (0.255, 0.0005)
-    fill(group, {"cell_rise": plane(0.01, 0.0, 4.0)}, {large: {"cell_rise": 0.068}, small: {"cell_rise": 0.007}})
+    fill(group, {"cell_rise": plane(0.01, 0.0, 4.0)}, {large: {"cell_rise": 0.051}, small: {"cell_rise": 0.007}})
     judged(group)
     assert [a["point"] for a in group.added] == [list(small)]
 

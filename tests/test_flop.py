@@ -129,3 +129,54 @@ def test_histories_without_the_primary_are_refused():
 def test_an_unknown_history_is_refused():
     with pytest.raises(MeasurementError, match="history"):
         flop.Constraint(FakeSession(), "setup", "rise", 0.01, 0.01, 0.0005, history="nohistory")
+
+
+class Recorded(Exception):
+    pass
+
+
+class RecordingSession(FakeSession):
+    """Keeps the waves of the first run and stops the measurement there."""
+
+    class deck:
+        cell = "sky130_fd_sc_hd__dfxtp_2"
+        outputs = ["Q"]
+
+    def run(self, waves, load, stop, point, vectors, kind=None):
+        self.waves = waves
+        raise Recorded
+
+
+def crossings_of(wave):
+    """The 50% crossing moments of a wave built from full-swing ramps."""
+    points = wave.points[1:]
+    return [0.5 * (start[0] + end[0]) for start, end in zip(points[::2], points[1::2])]
+
+
+@pytest.mark.parametrize("slew", [0.01, 1.5])
+def test_clock_to_q_data_moves_with_the_falling_clock_half_a_span_before_each_measured_edge(slew):
+    session = RecordingSession()
+    with pytest.raises(Recorded):
+        flop.clock_to_q(session, slew, 0.0005)
+    clock = crossings_of(session.waves["CLK"])
+    data = crossings_of(session.waves["D"])
+    assert len(clock) == 5 and len(data) == 2
+    assert data == pytest.approx([clock[1], clock[3]], abs=1e-15)
+    for moved, measured in zip(data, (clock[2], clock[4])):
+        assert measured - moved == pytest.approx(0.5 * (clock[2] - clock[0]), abs=1e-15)
+        assert measured - moved >= flop.WINDOW_BASE / 2
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_pulse_width_data_moves_half_a_span_before_the_pulse(level):
+    session = RecordingSession()
+    measure = flop.PulseWidth(session, level, 0.01, 0.0005)
+    with pytest.raises(Recorded):
+        measure.captures(0.3e-9, 1)
+    clock = crossings_of(session.waves["CLK"])
+    data = crossings_of(session.waves["D"])
+    pulse = clock[-2]
+    assert len(data) == 1
+    assert pulse - data[0] == pytest.approx(measure.span / 2, abs=1e-15)
+    if level == "high":
+        assert data[0] == pytest.approx(clock[1], abs=1e-15)
