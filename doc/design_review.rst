@@ -434,3 +434,26 @@ The skew study of issue 11 met the cases below. Runs AR and AS are named in the 
      - medium
      - The release build runs the full matrix at both points for every cell. The manual says that the CI report's worst row is the worst of the document's rows.
      - doc/skew_release.txt (run AS). Row ``plan:skew:ci-rows``.
+
+Findings of the repairs
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 6 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or what stays open
+     - Covered by
+   * - P1
+     - edfxtp_1 clock-to-Q and CLK high pulse width ran with D a quarter span before the clock, inside its setup window, so cell_fall read 24 ps slow.
+     - high
+     - D moves with the falling clock, half a span ahead.
+     - tests/test_direct_delays.py, tests/test_flop.py.
+   * - P2
+     - inv_1 cell_fall missed 5% inside a slow grid cell whose centre stood at the limit, since delay grids were refined to the limit itself.
+     - medium
+     - Delay and slew midpoints are held to 3.75% or 1.5 ps.
+     - tests/test_characterise.py, tests/test_direct_delays.py.

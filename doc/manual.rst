@@ -428,7 +428,7 @@ Measurements
    * - min_pulse_width
      - the least clock pulse width, between threshold crossings, at which the cell still captures and Q settles, the wider of capturing a 1 and capturing a 0; a pulse narrower than its ramps is a triangle
    * - capacitance
-     - charge drawn from the pin's source over one ramp and its settling, divided by the swing; the other inputs low except a clear, which is held inactive (RESET_B high), a 50 ps transition; for dlxtn_1 the D capacitance with GATE_N low (open) and high (closed) differed by 0.02% in a one-off run at tt_025C_1v80, so the open state stands
+     - charge drawn from the pin's source over one ramp and its settling, divided by the swing; the other inputs low, except a clear or preset, which is held inactive, and DE of edfxtp_1, which is held high, with a 50 ps transition; for dlxtn_1 the D capacitance with GATE_N low (open) and high (closed) differed by 0.02% in a one-off run at tt_025C_1v80, so the open state stands
    * - leakage
      - supply power averaged over the last 20 us of a 200 us run with the state held, at ngspice's default gmin; internal stack nodes settle through leakage alone, and at 20 ns the supply current of dfxtp_2 was still 20 times its settled value
 
@@ -436,7 +436,7 @@ Constraints are measured with a 0.5 fF load on every output. The rise_constraint
 
 A search verifies a failing and a passing offset by simulation before it starts, moving an end that does not verify outward by doubling its distance from the centre, at most 8 times, and then closes the bracket to 0.1 ps. The pushout search takes false-position steps held half a resolution inside the bracket, and bisects where the cell fails at an end. An end that stays twice running counts half its excess in the next step (the Illinois rule), and where four steps have not halved the bracket the next one bisects. Without the Illinois rule the false position kept landing half a resolution inside the end that had passed, so a figure that rose steeply only near the capture failure took tens of steps. On 2,000 made-up figures of each of two forms of a flip-flop's pushout, a logarithmic and a hyperbolic rise toward a capture failure at random offsets, the steps inside the bracket fell from 8.3 to 6.9 and from 16.9 to 7.2 on average, and the most steps of one search from 54 and 719 to 17 and 20, in a one-off script not kept in the repository. In the CI build the constraint runs of dfxtp_2 fell less, from 18,868 for 2,402 points in run AI to 18,465 for 2,401 in run AM, 7.86 to 7.69 a point, and the pulse-width runs were 1,423 in runs AG and AM. The pass-fail search of a grid point runs in one job with the other points of its row. The first point searches 32 ps below its pushout figure, and each later point searches 2 ps either side of the pushout figure less the margin that its neighbour measured, because that margin moved by at most 12.6 ps between neighbouring points of dfxtp_2 at tt (run of the baseline, commit bf71383). The Liberty holds the pushout figure, and the pass-fail figure is kept beside it in build/char/CELL/CORNER.json.
 
-Transient windows are sized per point from its ramps and load, and the delay window is doubled, at most three times, until Q is quiet before each measured edge.
+Transient windows are sized per point from its ramps and load, and the delay window is doubled, at most three times, until Q is quiet before each measured edge. A clock-to-Q run and a CLK pulse-width run move the data with the falling clock edge, half a window before the measured rising edge, clear of its setup window and of the hold window of the edge before it (design review, P1).
 
 A constraint run has a settling window of its own, 3 ns plus the clock ramp and the load's share, where the other windows start from 1.2 ns. The clock's high phase after the first edge, the open phase before the measured edge and the time after it are each at least half of that window, and the measured edge comes at least one window after the first. Internal nodes of the input multiplexers of sdfxbp_1 and edfxtp_1 settle over nanoseconds after a clock edge, so with windows from 1.2 ns their searches at 0.01 ns transitions measured another quantity than the direct-run deck. In release run AE, D hold rise of edfxtp_1 at (0.01 ns, 0.01 ns) was written as -78.85 ps. A one-off probe of the search's stimulus at that offset, under the open history, read a clock-to-Q of 358.57 ps, at the pushout limit, where the direct runs 2 ps either side of it read 322.16 ps and 322.45 ps. SCD setup fall of sdfxbp_1 at the same point was written as 263.56 ps. The same probe ran its stimulus with windows from 1.2, 2, 3 and 4 ns, and the setup read 263.5, 265.0, 265.6 and 266.0 ps, against 265.7 ps interpolated between the direct runs' inside and outside offsets. The probe was a script on the extracted netlists of run AE and is not kept in the repository. The test of tests/test_second_simulation.py that runs both points in the search's code and in the direct-run deck holds each clock-to-Q within 1 ps of the other, and with windows from 3 ns they lay 0.21 ps and 0.09 ps apart. The recovery searches of dfrtp_1 and dfstp_4 take the same window.
 
@@ -534,9 +534,9 @@ A latch passes D to Q while it is open, so a clock-to-Q pushout has nothing to c
    * - Figure
      - Definition
    * - latch setup (setup_rising against the closing GATE_N edge)
-     - the least offset of D before the closing edge at which the D-to-Q delay is at most 1.10 times its value for a D that arrives early in the open phase, and Q still holds the new value after the latch closes
+     - with the latch transparent from the operating point and no earlier D edge, the least offset of D before the closing edge at which the D-to-Q delay is at most 1.10 times its value for a D that arrives early in the open phase, and Q still holds the new value after the latch closes
    * - latch hold (hold_rising against the closing GATE_N edge)
-     - the least offset of a D change after the closing edge, negative before it, at which Q stays within the disturbance limit of its stored level to the end of the window
+     - with the latch transparent from the operating point and no earlier D edge, the least offset of a D change after the closing edge, negative before it, at which Q stays within the disturbance limit of its stored level to the end of the window
    * - recovery (recovery_rising, RESET_B against CLK)
      - with D high, the least release-to-clock offset at which the clock edge still captures the 1 and clock-to-Q is at most 1.10 times its value for a release long before the clock
    * - removal (removal_rising, RESET_B against CLK)
@@ -569,9 +569,9 @@ Local variation
 
 uglis/variation/sigma.py gives early and late sigma. Each Monte Carlo point keeps its own mean and standard deviation (ddof=1). One shape serves all points of a table: the draws of each point are standardised by its own mean and deviation and pooled, and their skewness fixes a Pearson type III distribution of zero mean and unit deviation (``scipy.stats.pearson3``), which holds any skewness and at zero skewness is the normal. Early sigma is one third of the distance from the nominal (NLDM) value down to the point's 0.135% quantile, its mean plus its deviation times the shape's standardised quantile, and late sigma one third of the distance up to its 99.865% quantile. The skew and any shift of the draws' mean from the nominal value therefore both reach the three-sigma points that STA computes. For delays and transitions late describes the slow tail and early the fast one. On the 20,000 draws of tests/test_sigma.py the shape places both three-sigma points of a normal and of a gamma of shape 20 within 2% of the population's, measured from the population mean, and the upper point of a half-normal and of a lognormal of skewness 1.3 within 10%. Fewer than 200 draws at a point, a draw that is not finite, a point with a zero spread, and a nominal value outside the fitted span are errors that name the cell, table and point. ``bootstrap_spread`` resamples the draws of all points together, fits the shape again each time and gives the relative standard error of both sigmas, and the report names the draw count that would bring the larger of them to 5%. ``make variation`` runs 200 draws at two points of dfxtp_2 at tt_025C_1v80, and the report pools the two points of each edge. The report gates nothing, so ``make release`` runs it and CI does not. doc/variation_tt_025C_1v80.txt and doc/variation_ss_100C_1v60.txt are reports of that command, made on commit 790f965, each naming its command line in its first line. There early and late sigma carry bootstrap relative standard errors of 6.7% to 8.6% at tt_025C_1v80 and 7.5% to 9.4% at ss_100C_1v60, and 412 to 700 draws would bring both to 5%. The old_early and old_late columns give the one-sigma quantiles of the same fit about the mean, the rule that the project no longer uses.
 
-``uglis lvf --corner tt_025C_1v80`` (``make lvf``) runs the Monte Carlo of the LVF tables for the delay arcs of dfxtp_2 (Q against CLK, rising_edge) and inv_1 (Y against A, combinational) at the four corners and the centre of their characterised tables, 200 draws (``lvf.DRAWS``) with seeds 3000 to 3199 (``lvf.BASE_SEED``), on three workers. The centre of an index with an even count is its lower middle, so inv_1 is run at index positions (4, 5) of its 9 by 12 table. One clock-to-Q or inverter run gives the rise and fall delay and transition, so the five points serve all four tables. The draws go to build/variation/lvf. The nominal deck is run at the same points and must agree with build/char to 0.1 fs. Early and late sigma at each point follow the rule above, about the NLDM value, with one shape for each of the four tables of a cell from the 1,000 draws of its five points. On commit 790f965 the run took 126 s for dfxtp_2 and 14 s for inv_1 on three workers.
+``uglis lvf --corner tt_025C_1v80`` (``make lvf``) runs the Monte Carlo of the LVF tables for the delay arcs of dfxtp_2 (Q against CLK, rising_edge) and inv_1 (Y against A, combinational) at the four corners and the centre of their characterised tables, 200 draws (``lvf.DRAWS``) with seeds 3000 to 3199 (``lvf.BASE_SEED``), on three workers. The centre of an index with an even count is its lower middle, so inv_1 is run at index positions (5, 5) of its 11 by 11 table, an A transition of 0.282311 ns and a load of 0.00952062 pF. One clock-to-Q or inverter run gives the rise and fall delay and transition, so the five points serve all four tables. The draws go to build/variation/lvf. The nominal deck is run at the same points and must agree with build/char to 0.1 fs. Early and late sigma at each point follow the rule above, about the NLDM value, with one shape for each of the four tables of a cell from the 1,000 draws of its five points. On commit 790f965 the run took 126 s for dfxtp_2 and 14 s for inv_1 on three workers.
 
-The fit that fills the other entries is chosen from the measured data. Each sigma table's variance is bilinear in the squared indices through the four corners, interpolated by ``tables.lookup``, and its square root is written. In the draws, sigma rises with the clock or input slew and with the load, and the two parts add roughly in quadrature. For dfxtp_2 cell_rise early the corners hold 7.80, 19.67, 72.59 and 72.85 ps, and the root sum of squares of the two one-sided increases predicts the far corner to within 2.0 ps. The centre is then the measured residual. In the run of commit 790f965, for dfxtp_2 it lies within 0.45 ps of the fit in all eight tables (+0.30 and +0.23 ps for cell_rise early and late, +0.45 and +0.40 ps for cell_fall, +0.04 and +0.06 ps for rise_transition, and -0.08 and -0.07 ps for fall_transition). For inv_1 the residuals are -0.43 and -0.57 ps (cell_rise), +1.75 and +1.90 ps (cell_fall), -1.24 and -1.56 ps (rise_transition) and -0.75 and -1.10 ps (fall_transition). The two inv_1 transitions have a centre sigma of only 0.34 to 0.51 ps, so there the fit is high by a factor of three to four. Four other forms were fitted to the same points. The residuals at the centre were -2.7 to -3.5 ps for the dfxtp_2 delay sigma bilinear in the plain indices, and up to 3.7 ps for a least-squares plane in the indices, with up to 14.4 ps when a point is left out. A least-squares line in the nominal value was off by up to 64 ps. ``lvf.residuals`` computes these figures.
+The fit that fills the other entries is chosen from the measured data. Each sigma table's variance is bilinear in the squared indices through the four corners, interpolated by ``tables.lookup``, and its square root is written. In the draws, sigma rises with the clock or input slew and with the load, and the two parts add roughly in quadrature. For dfxtp_2 cell_rise early the corners hold 7.80, 19.67, 72.59 and 72.85 ps, and the root sum of squares of the two one-sided increases predicts the far corner to within 2.0 ps. The centre is then the measured residual. In the run of commit 790f965, for dfxtp_2 it lies within 0.45 ps of the fit in all eight tables (+0.30 and +0.23 ps for cell_rise early and late, +0.45 and +0.40 ps for cell_fall, +0.04 and +0.06 ps for rise_transition, and -0.08 and -0.07 ps for fall_transition). For inv_1 the residuals are -0.43 and -0.57 ps (cell_rise), +1.75 and +1.90 ps (cell_fall), -1.24 and -1.56 ps (rise_transition) and -0.75 and -1.10 ps (fall_transition). The two inv_1 transitions have a centre sigma of only 0.34 to 0.51 ps, so there the fit is high by a factor of three to four. At mid slews the inv_1 cell_fall fit is low. At an A transition of 0.466527 ns and a load of 0.01747191 pF, a grid point that the tables' Monte Carlo never ran, the written early ocv_sigma_cell_fall lies below a fresh Monte Carlo of the kit's mismatch by more than the 2 ps bound of the sigma check, and the late one by about that bound. The table is optimistic there for early sigma, and so for hold checks, and row ``plan:lvf:tables`` of signoff/pending lists it. Four other forms were fitted to the same points. The residuals at the centre were -2.7 to -3.5 ps for the dfxtp_2 delay sigma bilinear in the plain indices, and up to 3.7 ps for a least-squares plane in the indices, with up to 14.4 ps when a point is left out. A least-squares line in the nominal value was off by up to 64 ps. ``lvf.residuals`` computes these figures.
 
 ``uglis sensitivity`` (``make sensitivity``, run by ``make release`` and not by CI, since it gates nothing) gives the second estimate of local variation. For each device type of the cell it runs an operating-point Monte Carlo of one device at the type's most common width, 500 draws on the ``_mm`` section with a block of seeds of its own, reads the threshold ``@m.xdevice.mMODEL[vth]``, and sets A to its standard deviation times the root of the width in um. Each device of the cell then takes an offset of A/sqrt(W) through its gate-series source, one at a time on the nominal deck, and the clock-to-Q differences add as a root sum of squares with the share of each step-1 group. doc/sensitivity_tt_025C_1v80.txt is its report. Beside the Monte Carlo deviation of the same points it gives ratios of 0.83 to 1.05. The length offsets of the gate nets are not built. The sensitivity sigma is reported and not gated.
 
@@ -878,7 +878,7 @@ The worst hold fall of dfxtp_2, dfrtp_1, dfstp_4 and sdfxbp_1 comes from SF(Skew
 Grids
 -----
 
-Each table starts from the kit's indices for that cell, arc and corner. A direct run at the midpoint of every interval, on every grid line of the other index and at the centres of the cells beside it, is compared with the bilinear value. Where it misses the working bound, 5% or 2 ps for delay and slew or 1.5 ps for constraints and pulse widths, the interval is split and the new points are characterised. The constraint bound lies 0.5 ps inside the 2 ps margin of the direct-run constraint check, which leaves room for the search's 0.1 ps resolution and the solver's step (design review, B11).
+Each table starts from the kit's indices for that cell, arc and corner. A direct run at the midpoint of every interval, on every grid line of the other index and at the centres of the cells beside it, is compared with the bilinear value. Where it misses the working bound, 3.75% or 1.5 ps for delay and slew or 1.5 ps for constraints and pulse widths, the interval is split and the new points are characterised. The constraint bound lies 0.5 ps inside the 2 ps margin of the direct-run constraint check, which leaves room for the search's 0.1 ps resolution and the solver's step (design review, B11). The delay and slew bound lies a quarter inside the specification's 5% or 2 ps, because the largest interpolation error of a grid cell can lie between its checked points, where the figure bends and a percentage bound shrinks with the figure (design review, P2).
 
 A miss on a grid line of the other index belongs to the interval checked. A miss at the centre of a cell is the sum of the interpolation errors along the two indices, and it belongs to the index whose part is the larger. Along the other index that part is the centre's figure less the mean of the interval's two points on the cell's edges. A bend along the data transition therefore splits the data index, not every interval of the clock index beside it.
 
@@ -929,11 +929,11 @@ The check also covers every constrained pin of the three newer flip-flops: D of 
 
 The check first failed DE setup fall and DE hold fall of edfxtp_1 at that point, when the measurement left the master open for 0.61 ns before the measured clock edge. A one-off probe of the four DE tables with open phases of 0, 1, 2 and 4 ns gave DE setup fall 220.56, 228.11, 228.53 and 228.86 ps and DE hold fall -142.78, -171.67, -175.84 and -175.99 ps, so a stored setting's run now leaves the master open at least 2 ns before the measured edge (STORED_OPEN_PHASE in uglis/measure/flop.py), within 0.4 ps of the 4 ns figures.
 
-``uglis check-sigma --corner tt_025C_1v80`` (``make check-sigma``, the CI stage after the Liberty) reads the written early and late sigma back from the library and compares them with 200 fresh draws (``sigma_check.DRAWS``), seeds 5000 to 5199, at fixed grid points that the fit never saw. These are index positions (1, 1) and (1, 3) of dfxtp_2 and (1, 1), (1, 6) and (2, 3) of inv_1 (``sigma_check.POINTS``). A comparison passes within 2 ps or 10% of the fresh sigma, whichever is larger. The fresh sigma comes from the tables' own estimator, one shape per table pooled over the cell's check points. For each comparison the check prints the share of 1,000 paired bootstrap resamples in which the table side, refitted from resampled table draws with its shape fitted again, and the fresh side, its points pooled the same way, differ from their estimates by more than the bound. A resample with a zero spread at some point has no fit and counts as a miss, and the line says how many there were. The last line is PASS or FAIL. A fresh record of an earlier run with the same seeds, points and NLDM values is reused, because the draws do not depend on the Liberty.
+``uglis check-sigma --corner tt_025C_1v80`` (``make check-sigma``, the CI stage after the Liberty) reads the written early and late sigma back from the library and compares them with 200 fresh draws (``sigma_check.DRAWS``), seeds 5000 to 5199, at fixed grid points that the fit never saw. These are index positions (1, 1) and (1, 3) of dfxtp_2 and (1, 1), (1, 5) and (2, 3) of inv_1 (``sigma_check.POINTS``). A comparison passes within 2 ps or 10% of the fresh sigma, whichever is larger. The fresh sigma comes from the tables' own estimator, one shape per table pooled over the cell's check points. For each comparison the check prints the share of 1,000 paired bootstrap resamples in which the table side, refitted from resampled table draws with its shape fitted again, and the fresh side, its points pooled the same way, differ from their estimates by more than the bound. A resample with a zero spread at some point has no fit and counts as a miss, and the line says how many there were. The last line is PASS or FAIL. A fresh record of an earlier run with the same seeds, points and NLDM values is reused, because the draws do not depend on the Liberty.
 
-The points come from ``uglis sigma-pilot --corner tt_025C_1v80 --draws 200 --base-seed 7000``, whose report is doc/sigma_points.txt. It draws 200 times, with seeds 7000 to 7199 that neither the tables nor the check use, at eight candidate positions outside the fit's subset for each cell (``sigma_check.PILOT_CANDIDATES``), and computes each figure's miss probability as the check does, with the pilot draws as the fresh side. It keeps the positions where all eight figures lie under 1%, computes them again pooled as the check would pool them, and drops the worst position while any figure reaches 1%. It never reads the written library. The refined grids of this release left inv_1 a load index of 10 points instead of 12, so its candidates were placed again on the same slews and on loads of its new index, and the pilot was run again on the build of commit 776b675, whose tables and LVF draws CI makes again. There inv_1 keeps (1, 1), (1, 4) and (2, 3), where every figure is 0.0%, and the dfxtp_2 part, whose delay grid did not change, gave the same figures as the earlier pilot on commit 54a6c8d. No dfxtp_2 position qualifies. Its cell_rise sigma exceeds 8 ps everywhere, both sides carry 7% to 9% relative error at 200 draws, and cell_rise misses with 4.5% to 37.7% probability at every candidate. dfxtp_2 therefore keeps the two positions of least miss probability (``sigma_check.FALLBACK``), (1, 1) and (1, 3), where cell_rise misses with 6.7% to 9.9% and the other tables with at most 1.2%, and signoff/pending holds that. The inv_1 points have sigmas of 0.06 to 3.1 ps, so there the 2 ps bound governs and the check cannot tell a sigma from a third of it. The candidates at slower slews or larger loads miss with up to 49.9%.
+The points come from ``uglis sigma-pilot --corner tt_025C_1v80 --draws 200 --base-seed 7000``, whose report is doc/sigma_points.txt. It draws 200 times, with seeds 7000 to 7199 that neither the tables nor the check use, at eight candidate positions outside the fit's subset for each cell (``sigma_check.PILOT_CANDIDATES``), and computes each figure's miss probability as the check does, with the pilot draws as the fresh side. It keeps the positions where all eight figures lie under 1%, computes them again pooled as the check would pool them, and drops the worst position while any figure reaches 1%. It never reads the written library. The candidates of inv_1 stay on the same slews and loads while its refined grid moves their positions, and with the delay working bound of the section Grids that grid is 11 by 11. Run AY ran the pilot again on the CI build of run AW, commit 06c0b0b, whose tables and LVF draws CI makes again. There inv_1 keeps (1, 1), (1, 5) and (2, 3), the same slews and loads as before, where every figure is 0.0%, and the dfxtp_2 part, whose clock-to-Q runs moved their data edge, moved by at most 0.4 in any miss probability in %. No dfxtp_2 position qualifies. Its cell_rise sigma exceeds 8 ps everywhere, both sides carry 7% to 9% relative error at 200 draws, and cell_rise misses with 4.5% to 37.7% probability at every candidate. dfxtp_2 therefore keeps the two positions of least miss probability (``sigma_check.FALLBACK``), (1, 1) and (1, 3), where cell_rise misses with 6.7% to 9.9% and the other tables with at most 1.1%, and signoff/pending holds that. The inv_1 points have sigmas of 0.06 to 3.1 ps, so there the 2 ps bound governs and the check cannot tell a sigma from a third of it. The candidates at slower slews or larger loads miss with up to 49.9%.
 
-The pilot's chosen set gives each figure of the chosen positions its own miss probability, and the check gates only the figures under 1%. ``sigma_check.OVER_LIMIT`` lists the others, dfxtp_2 cell_rise early and late at both positions (6.7% to 9.9%) and cell_fall late (1.0% and 1.2%). They are printed with the words "not gated" and belong to the release build's check with more draws, which is not built yet, and signoff/pending holds that. A test requires the list to equal the chosen set of doc/sigma_points.txt, and the verdict fails where a cell has no gated comparison. On the CI build of commit 489468b with three workers, check-sigma took 84 s and passed 34 of 34 gated comparisons. The one closest to its bound is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), 6.304 ps written against 5.273 ps fresh, a difference of +1.031 ps against 2 ps with a miss probability of 0.1%. The six comparisons that are not gated all lie within the bound, the closest being dfxtp_2 cell_fall late at (0.023 ns, 0.0123 pF), -1.085 ps against 2 ps.
+The pilot's chosen set gives each figure of the chosen positions its own miss probability, and the check gates only the figures under 1%. ``sigma_check.OVER_LIMIT`` lists the others, dfxtp_2 cell_rise early and late at both positions (6.7% to 9.9%) and cell_fall late (1.0% and 1.1%). They are printed with the words "not gated" and belong to the release build's check with more draws, which is not built yet, and signoff/pending holds that. A test requires the list to equal the chosen set of doc/sigma_points.txt, and the verdict fails where a cell has no gated comparison. On the CI build of commit 489468b with three workers, check-sigma took 84 s and passed 34 of 34 gated comparisons. The one closest to its bound is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), 6.304 ps written against 5.273 ps fresh, a difference of +1.031 ps against 2 ps with a miss probability of 0.1%. The six comparisons that are not gated all lie within the bound, the closest being dfxtp_2 cell_fall late at (0.023 ns, 0.0123 pF), -1.085 ps against 2 ps.
 
 ``uglis kit-report`` (``make kit-report``, the last stage of CI) reads the sign-off's models/reference.CORNER.csv. For each corner it prints the median relative error against the kit and a histogram of the errors for three arc classes, delays (cell_rise and cell_fall), slews (the transition tables) and constraints (the setup, hold, recovery, removal and min_pulse_width tables), then the same for each cell and arc class, so that the cells of a release stand beside each other, and then for each cell and table with the median signed difference. The bins end at 5%, 10%, 20% and 50%, and the last holds the rest. It also draws the class histograms in bins of 2.5% as a PNG with matplotlib (``--plot``). The constraints median is the sign-off's figure kit_median_error_CORNER_constraints_pct, which the locked goal bounds. That figure holds the min_pulse_width tables, although the lock file's comment names setup, hold, recovery and removal only, and tests/fixtures/kit_report keeps the reference rows and figure of one signoff run, whose median the test reproduces. It is a report and judges nothing. doc/kit_errors.txt and doc/kit_errors.png are its output for the signoff run on the CI build of commit 489468b. That doc/kit_errors.txt was written before the lines of each cell and arc class were added, and ``make kit-report`` writes them when it next runs on a signoff run. There the delays lie 6.058% from the kit at the median, the slews 5.379% and the constraints 12.858%. The widest constraint errors are in the min_pulse_width tables, whose written widths lie 42.6% and 66.0% below the kit's at the median (design review B10), and the written setup of dfxtp_2 lies above the kit's by a median of 12.4 ps (rise) and 22.1 ps (fall).
 

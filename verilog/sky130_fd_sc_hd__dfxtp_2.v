@@ -18,10 +18,10 @@ module sky130_fd_sc_hd__dfxtp_2 (CLK, D, Q);
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.333815, 0.349709);
+        (posedge CLK => (Q +: D)) = (0.333847, 0.349577);
         $setuphold(posedge CLK, posedge D, 0.071656, -0.038841, notifier);
         $setuphold(posedge CLK, negedge D, 0.124186, -0.046752, notifier);
-        $width(posedge CLK, 0.176312, 0, notifier);
+        $width(posedge CLK, 0.176341, 0, notifier);
         $width(negedge CLK, 0.248365, 0, notifier);
     endspecify
 endmodule

@@ -8,6 +8,6 @@ module sky130_fd_sc_hd__inv_1 (A, Y);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.09975, 0.056613);
+        (A => Y) = (0.09979, 0.057121);
     endspecify
 endmodule

@@ -26,21 +26,21 @@ FALLBACK = 2
 # the miss limit at 200 draws, so dfxtp_2 keeps the two of least miss probability
 POINTS = {
     "sky130_fd_sc_hd__dfxtp_2": [(1, 1), (1, 3)],
-    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 4), (2, 3)],
+    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 5), (2, 3)],
 }
 # figures of those positions whose pilot miss probability, in %, reaches the limit at 200 draws (doc/sigma_points.txt,
 # the chosen set); they are printed and not gated, and belong to the release build's check with more draws
 OVER_LIMIT = {
     "sky130_fd_sc_hd__dfxtp_2": {
         (1, 1): {("cell_rise", "early"): 6.7, ("cell_rise", "late"): 9.4, ("cell_fall", "late"): 1.0},
-        (1, 3): {("cell_rise", "early"): 6.9, ("cell_rise", "late"): 9.9, ("cell_fall", "late"): 1.2},
+        (1, 3): {("cell_rise", "early"): 6.8, ("cell_rise", "late"): 9.9, ("cell_fall", "late"): 1.1},
     },
 }
 
 # pilot candidates spread over each grid outside lvf.subset
 PILOT_CANDIDATES = {
     "sky130_fd_sc_hd__dfxtp_2": [(1, 1), (1, 3), (1, 5), (2, 2), (2, 4), (4, 1), (4, 4), (5, 5)],
-    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 4), (2, 3), (2, 6), (3, 8), (5, 2), (6, 5), (7, 3)],
+    "sky130_fd_sc_hd__inv_1": [(1, 1), (1, 5), (2, 3), (2, 7), (3, 9), (6, 2), (7, 6), (9, 3)],
 }
 
 
