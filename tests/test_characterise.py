@@ -153,6 +153,16 @@ def filled_delay(figure, miss):
     return group
 
 
+def spent_budget_verdict(group, splits):
+    """A split of the first slew interval past the budget, or its miss listed under the limit."""
+    if splits:
+        assert group.index_1 == [0.01, 0.255, 0.5, 1.5] and group.misses == []
+        assert group.added[0]["past_cap"] is True
+    else:
+        assert group.index_1 == SLEWS and group.added == []
+        assert [(m["interval"], m["over_limit"]) for m in group.misses] == [([0.01, 0.5], False)]
+
+
 def test_delay_working_bound_lies_inside_the_specification_limit():
     assert DELAY_BOUND == (3.75, 1.5) and DELAY_LIMIT == (5.0, 2.0)
     assert delay_group().limit == DELAY_LIMIT and constraint_group().limit == (0.0, 2.0)
@@ -187,13 +197,7 @@ def test_a_delay_midpoint_at_the_limit_itself_splits():
 def test_a_spent_delay_budget_splits_only_past_the_five_percent_limit(share, splits):
     value = large_delay()(*POINT)
     limit = delay_threshold(value, DELAY_LIMIT)
-    group = judged(filled_delay(large_delay(), share * limit), spent=True)
-    if splits:
-        assert group.index_1 == [0.01, 0.255, 0.5, 1.5] and group.misses == []
-        assert group.added[0]["past_cap"] is True
-    else:
-        assert group.index_1 == SLEWS and group.added == []
-        assert [(m["interval"], m["over_limit"]) for m in group.misses] == [([0.01, 0.5], False)]
+    spent_budget_verdict(judged(filled_delay(large_delay(), share * limit), spent=True), splits)
 
 
 def test_five_percent_is_of_the_measured_value_not_two_picoseconds_alone():
@@ -270,13 +274,7 @@ def test_index_one_below_its_maximum_still_splits():
 def test_a_spent_budget_splits_only_past_the_limit(excess, splits):
     group = constraint_group()
     fill(group, {"rise_constraint": plane(0.05)}, {(0.255, 0.01): {"rise_constraint": excess}})
-    judged(group, spent=True)
-    if splits:
-        assert group.index_1 == [0.01, 0.255, 0.5, 1.5] and group.misses == []
-        assert group.added[0]["past_cap"] is True
-    else:
-        assert group.index_1 == SLEWS and group.added == []
-        assert [(m["interval"], m["over_limit"]) for m in group.misses] == [([0.01, 0.5], False)]
+    spent_budget_verdict(judged(group, spent=True), splits)
 
 
 def test_the_final_round_lists_a_miss_past_the_limit():
