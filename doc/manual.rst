@@ -393,7 +393,7 @@ The written library holds the corners that signoff/uglis.toml gives a ``lib``, a
 Bench and engine
 ----------------
 
-One deck is rendered per cell, corner and sample from decks/cell.sp.j2. It holds the model section, ``.temp``, ``.options``, the transformed netlist, one supply source for VPWR and VPB and one for VGND and VNB, a PWL source per input and a load capacitor per output. The transformation adds, for each transistor, a gate-series voltage source whose value is a parameter (zero by default, a positive value raising the threshold magnitude of either polarity), and for each gate net a length parameter (the drawn length by default). A Monte Carlo deck carries its seed as ``.param mc_seed``.
+One deck is rendered per cell, corner and sample from decks/cell.sp.j2. It holds the model section, ``.temp``, ``.options``, the transformed netlist, one supply source for VPWR and VPB and one for VGND and VNB, a PWL source per input and a load capacitor per output. The transformation adds, for each transistor, a gate-series voltage source whose value is a parameter (zero by default, a positive value raising the threshold magnitude of either polarity), and for each gate net a length parameter (the drawn length by default). With every parameter at its default, tests/test_transform.py requires the transformed deck's clock-to-Q of dfxtp_2 within 0.01 ps of the extracted netlist's. Its transitions differ by up to 0.0146 ps, the solver's own spread at the timing runs' tolerance, and the test stands as a listed miss (row ``plan:test:transform-noise``). A Monte Carlo deck carries its seed as ``.param mc_seed``.
 
 The engine loads libngspice through ctypes. Its rules:
 

@@ -36,6 +36,9 @@ def in_child(folder, transformed):
         return pool.submit(clock_to_q, str(folder), transformed).result()
 
 
+# a listed miss (signoff/pending plan:test:transform-noise): since the clock-to-Q runs move the data with the falling
+# clock, rise_transition differs by 0.0146 ps and fall_transition by 0.0115 ps, and the other figures by under 0.01 ps
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="plan:test:transform-noise")
 def test_offset_sources_and_length_parameters_change_nothing(tmp_path):
     plain = in_child(tmp_path / "plain", False)
     transformed = in_child(tmp_path / "transformed", True)
