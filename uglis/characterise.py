@@ -12,8 +12,8 @@ SETTINGS = {
     "capacitance_slew": 0.05,
 }
 # delay and slew grids keep their midpoints at three quarters of the limit, as constraints do, because the largest
-# interpolation error can lie between the checked points: inside one inv_1 cell_fall grid cell it lay 10% of the
-# limit above the cell's centre, which stood at the limit itself
+# interpolation error can lie between the checked points: inside one inv_1 cell_fall grid cell it reached 1.1 times
+# the limit while the cell's centre stood at the limit itself
 DELAY_BOUND = (3.75, 1.5)
 DELAY_LIMIT = (5.0, 2.0)
 # the direct-run check places the data edge 2 ps either side of the written value, so the grid keeps
