@@ -15,7 +15,7 @@ CASES = TESTS / "cases" / "direct_delays"
 FIXTURES = TESTS / "fixtures" / "extracted"
 LIBRARIES = {"ci": ROOT / "lib" / "uglis_tt_025C_1v80.lib", "release": ROOT / "lib" / "release" / "uglis_tt_025C_1v80.lib"}
 VDD = 1.8
-STEP = "1e-12"
+STEP = "2e-12"
 # the kit header's slew thresholds are 20% and 80% with a derate of 1, so a full ramp is the index over 0.6
 SLEW_SHARE = 0.6
 SETTLED_SHARE = 0.1
