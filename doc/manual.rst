@@ -935,7 +935,7 @@ The points come from ``uglis sigma-pilot --corner tt_025C_1v80 --draws 200 --bas
 
 The pilot's chosen set gives each figure of the chosen positions its own miss probability, and the check gates only the figures under 1%. ``sigma_check.OVER_LIMIT`` lists the others, dfxtp_2 cell_rise early and late at both positions (6.7% to 9.9%) and cell_fall late (1.0% and 1.1%). They are printed with the words "not gated" and belong to the release build's check with more draws, which is not built yet, and signoff/pending holds that. A test requires the list to equal the chosen set of doc/sigma_points.txt, and the verdict fails where a cell has no gated comparison. On the CI build of commit 489468b with three workers, check-sigma took 84 s and passed 34 of 34 gated comparisons. The one closest to its bound is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), 6.304 ps written against 5.273 ps fresh, a difference of +1.031 ps against 2 ps with a miss probability of 0.1%. The six comparisons that are not gated all lie within the bound, the closest being dfxtp_2 cell_fall late at (0.023 ns, 0.0123 pF), -1.085 ps against 2 ps.
 
-``uglis kit-report`` (``make kit-report``, the last stage of CI) reads the sign-off's models/reference.CORNER.csv. For each corner it prints the median relative error against the kit and a histogram of the errors for three arc classes, delays (cell_rise and cell_fall), slews (the transition tables) and constraints (the setup, hold, recovery, removal and min_pulse_width tables), then the same for each cell and arc class, so that the cells of a release stand beside each other, and then for each cell and table with the median signed difference. The bins end at 5%, 10%, 20% and 50%, and the last holds the rest. It also draws the class histograms in bins of 2.5% as a PNG with matplotlib (``--plot``). The constraints median is the sign-off's figure kit_median_error_CORNER_constraints_pct, which the locked goal bounds. That figure holds the min_pulse_width tables, although the lock file's comment names setup, hold, recovery and removal only, and tests/fixtures/kit_report keeps the reference rows and figure of one signoff run, whose median the test reproduces. It is a report and judges nothing. doc/kit_errors.txt and doc/kit_errors.png are its output for the signoff run on the CI build of commit 489468b. That doc/kit_errors.txt was written before the lines of each cell and arc class were added, and ``make kit-report`` writes them when it next runs on a signoff run. There the delays lie 6.058% from the kit at the median, the slews 5.379% and the constraints 12.858%. The widest constraint errors are in the min_pulse_width tables, whose written widths lie 42.6% and 66.0% below the kit's at the median (design review B10), and the written setup of dfxtp_2 lies above the kit's by a median of 12.4 ps (rise) and 22.1 ps (fall).
+``uglis kit-report`` (``make kit-report``, the last stage of CI) reads the sign-off's models/reference.CORNER.csv. For each corner it prints the median relative error against the kit and a histogram of the errors for three arc classes, delays (cell_rise and cell_fall), slews (the transition tables) and constraints (the setup, hold, recovery, removal and min_pulse_width tables), then the same for each cell and arc class, so that the cells of a release stand beside each other, and then for each cell and table with the median signed difference. The bins end at 5%, 10%, 20% and 50%, and the last holds the rest. It also draws the class histograms in bins of 2.5% as a PNG with matplotlib (``--plot``). The constraints median is the sign-off's figure kit_median_error_CORNER_constraints_pct, which the locked goal bounds. That figure holds the min_pulse_width tables, although the lock file's comment names setup, hold, recovery and removal only, and tests/fixtures/kit_report keeps the reference rows and figure of one signoff run, whose median the test reproduces. It is a report and judges nothing. doc/kit_errors.txt and doc/kit_errors.png are its output for the signoff run of CI run BA. There the delays lie 6.131% from the kit at the median, the slews 5.721% and the constraints 11.438%. The widest constraint errors are in the min_pulse_width tables, whose written widths lie 37.8% (low pulse) and 66.0% (high pulse) from the kit's at the median, below it (design review B10), and the written setup of dfxtp_2 lies above the kit's by a median of 9.4 ps (rise) and 24.4 ps (fall).
 
 The tests in tests/ cover the project's own code: the graph rule on every sequential cell, the search limits, the waveform builder, interpolation off the grid and in the last interval, the kit reader, the bench, the split rule, the writer, the engine's thread count, memory, reset and error handling, a second simulation of CLK to Q and setup by a plain ngspice batch deck, the latch, recovery, removal and RESET_B pulse judges, the sigma shape against known populations and on a skewed table in both senses, the sigma check's bootstrap with a zero-spread resample and the pilot's choice of points, the sensitivity sums and one device's offset sigma against a hand calculation, the direct-run check's parsing and judgement, and the Verilog writer's numbers against hand calculations, with its models compiled and simulated by Icarus.
 
@@ -956,12 +956,12 @@ These rules come from the design review (doc/design_review.rst) and bind the par
 Results of the CI build
 -----------------------
 
-The runs below give the figures of this release. Run AR is .ci/run on a fresh clone of commit d20b4ee with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release skew run AS and the runs of the Cinv fault used other cores. It took 2,562 s and ended with exit status 0, SIGNOFF OPEN. It rebuilt the committed samples unchanged and gave the results below, with the skew study and the sixth [[fault]] entry, the Cinv length fault, both new. Run AU, the same on commit 3693487 on a machine otherwise idle, took 2,514 s and ended with exit status 0, SIGNOFF OPEN, with the same figures in every row below but the unit tests, 1,281 passed with 10 expected failures, and the faults' time, 338 s, and its skew study printed doc/skew_dfxtp_2.txt byte for byte. Run AV, the same on commit 1a5d3c1, the last commit that changes code, took 2,421 s and ended with exit status 0, SIGNOFF OPEN, with 1,285 unit tests passed and 10 expected failures, the faults in 324 s, and the same figures and report otherwise. Run AM is .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AN used the other six. It took 2,805 s, and its signoff failed the rebuilt check alone, because the settling window of the section Measurements moved the constraint values and the committed samples were those of run AF. The library, models, grid report and kit report of run AM are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AO, the same on commit db3b3ef, rebuilt them unchanged and gave the results below. It ended with exit status 0 after 2,797 s, SIGNOFF OPEN. Run AG is the same on commit 4c1ad8d, which rebuilt run AF's samples unchanged, with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. The Monte Carlo and sensitivity stages were gone from CI in run AG, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
+The runs below give the figures of this release. Run BA is .ci/run on a fresh clone of commit d2c1742 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AX used the other six. It took 2,880 s and ended with exit status 0, SIGNOFF OPEN. It rebuilt unchanged the committed samples of run AW, ``make library verilog`` and ``make report`` with two workers on commit 06c0b0b, the first build with the clock-to-Q runs of the section Measurements and the delay working bound of the section Grids, and it gave the results in the two tables below. Run AR is .ci/run on a fresh clone of commit d20b4ee with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release skew run AS and the runs of the Cinv fault used other cores. It took 2,562 s and ended with exit status 0, SIGNOFF OPEN. It rebuilt the committed samples unchanged and gave the results below, with the skew study and the sixth [[fault]] entry, the Cinv length fault, both new. Run AU, the same on commit 3693487 on a machine otherwise idle, took 2,514 s and ended with exit status 0, SIGNOFF OPEN, with the same figures in every row below but the unit tests, 1,281 passed with 10 expected failures, and the faults' time, 338 s, and its skew study printed doc/skew_dfxtp_2.txt byte for byte. Run AV, the same on commit 1a5d3c1, the last commit that changes code, took 2,421 s and ended with exit status 0, SIGNOFF OPEN, with 1,285 unit tests passed and 10 expected failures, the faults in 324 s, and the same figures and report otherwise. Run AM is .ci/run on a fresh clone of commit 9d9ac65 with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the release run AN used the other six. It took 2,805 s, and its signoff failed the rebuilt check alone, because the settling window of the section Measurements moved the constraint values and the committed samples were those of run AF. The library, models, grid report and kit report of run AM are the committed lib/, verilog/, doc/grids.txt, doc/kit_errors.txt and doc/kit_errors.png, and run AO, the same on commit db3b3ef, rebuilt them unchanged and gave the results below. It ended with exit status 0 after 2,797 s, SIGNOFF OPEN. Run AG is the same on commit 4c1ad8d, which rebuilt run AF's samples unchanged, with exit status 0 after 3,047 s, SIGNOFF OPEN. Run AF is the same on commit 8e83651, the first with the midpoint rule of the section Grids, 3,075 s. The Monte Carlo and sensitivity stages were gone from CI in run AG, and run AF's reports of them equal doc/variation_tt_025C_1v80.txt and doc/sensitivity_tt_025C_1v80.txt. Runs U, W, Z, AA and AD, before the new midpoint rule, built other constraint grids of dfxtp_2 with a constraint median of 11.565% against the kit. Run T is ``make histories`` on the tree of commit 3473fb7, whose measurement code equals that of the runs U, V and W for dfxtp_2, with eight workers, in 86 s.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check of signoff (run AR)
+   * - Check of signoff (run BA)
      - Result
    * - lock
      - 2 of 2 items pass; the clone had a copy of shared/ beside it
@@ -974,31 +974,31 @@ The runs below give the figures of this release. Run AR is .ci/run on a fresh cl
    * - arcs (delay, slew, setup, hold, pulse width, capacitance, leakage)
      - 31 of 31 items pass; the sigma groups are not simulated by the sign-off
    * - reference, delay and slew median against the kit
-     - 5.542% at tt_025C_1v80 (pass, bound 10%)
+     - 5.935% at tt_025C_1v80 (pass, bound 10%)
    * - goals, constraint median against the kit
      - 11.438% at tt_025C_1v80 (pass, bound 20%)
    * - faults
-     - 6 of 6 entries caught, the Cinv length fault among them, in 329 s
+     - 6 of 6 entries caught, the Cinv length fault among them, in 397 s
    * - verdict
      - SIGNOFF OPEN: all that fails stands in signoff/pending
 
 .. list-table::
    :header-rows: 1
 
-   * - Own check or report (run AR)
+   * - Own check or report (run BA)
      - Result
    * - unit tests
-     - 1,275 passed, with 10 expected failures, every one named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``)
+     - 1,294 passed, with 15 expected failures, every one named by a row of signoff/pending (``plan:test:*``, ``plan:check:yosys-specify``, ``plan:measure:sky130_fd_sc_hd__edfxtp_1/clock-to-q-data-edge``, ``plan:grid:sky130_fd_sc_hd__inv_1/tt_025C_1v80/release-cell-fall``)
    * - direct-run constraint check, dfxtp_2, both histories
      - 36 of 36 points pass at 2 ps either side of the written value
    * - sigma check, dfxtp_2 and inv_1
-     - PASS: 34 of 34 gated comparisons within 2 ps or 10%, none with a miss probability of 1% or more; the largest is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), +1.031 ps against 2 ps (miss probability 0.1%); the 6 comparisons that are not gated lie within the bound, the largest -1.085 ps
+     - PASS: 34 of 34 gated comparisons within 2 ps or 10%, none with a miss probability of 1% or more; the largest is dfxtp_2 cell_fall early at (0.023 ns, 0.0015 pF), +1.043 ps against 2 ps (miss probability 0.1%); the 6 comparisons that are not gated lie within the bound, the largest -1.111 ps
    * - kit report, median against the kit by class
-     - delays 5.754% (278 entries), slews 5.326% (278), constraints 11.438% (458, min_pulse_width included)
+     - delays 6.131% (340 entries), slews 5.721% (340), constraints 11.438% (458, min_pulse_width included)
    * - skew study, dfxtp_2 at the fastest point
-     - the rows of Tables 1 and 2 with the five global corners, 40 searches in 15 decks in 116 s; Skew 1 gives the worst setup, 1.14 and 1.43 times the worst global corner's, and Skew 2 the worst hold (section Skew study)
+     - the rows of Tables 1 and 2 with the five global corners, 40 searches in 15 decks in 149 s, the report of run AR to the byte; Skew 1 gives the worst setup, 1.14 and 1.43 times the worst global corner's, and Skew 2 the worst hold (section Skew study)
    * - grids
-     - the D setup and hold grids of dfxtp_2 hold 9 to 13 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.79 ps (min_pulse_width rise at 0.101875 ns), listed in signoff/pending
+     - the D setup and hold grids of dfxtp_2 hold 9 to 13 points an index and its pulse-width grids 11 and 14 points; no interval misses the 2 ps limit, and 5 intervals of three tables miss the 1.5 ps working bound, by at most 1.82 ps (min_pulse_width rise at 0.101875 ns), listed in signoff/pending; the delay grid of dfxtp_2 keeps the kit's 7 by 7 points and that of inv_1 holds 11 by 11, with 8 points added and no interval over the 3.75% or 1.5 ps working bound
 
 Run AP is ``make liberty WORKERS=2`` on a fresh clone of commit ea599ce, the commit of run AI, on cores 0 and 1 shared with the release run AN. It made run AI's characterisation again, 2,402 constraint points of dfxtp_2 in 18,868 transients, and its Liberty stands for the build before the Illinois steps of the section Measurements and the grouped decks of the direct-run check. Against it, the setup, hold and pulse-width tables of dfxtp_2 in run AM have the same grids, but for one index of setup_rising fall that a kink placed at 0.2988 ns, where run AP placed it at 0.2993 ns. At the 447 grid points that both builds hold, every written value of run AM lies within 0.086 ps of run AP's, and at the 11 points of that index within 0.086 ps of run AP's table read bilinearly. The largest move is at setup_rising fall (0.255 ns, 0.1325 ns), 0.086 ps lower. The comparison was a one-off script on the project's Liberty reader and uglis/tables.py, not kept in the repository. The settling window of the section Measurements, which came before, moved the values of run AF by up to 0.814 ps at the grid points that run AF and run AM both hold, at hold_rising rise (0.01 ns, 0.01 ns).
 
@@ -1250,7 +1250,7 @@ Run AR, .ci/run on a fresh clone of commit d20b4ee in the same way, beside the r
      - 2,503
      - 36 min (2,160 s)
 
-Run AU, on commit 3693487 in the same way on a machine otherwise idle, took 2,514 s and ended with exit status 0. Its benchmark line read ``load 4.5995 s, transient 0.1827 s, search 0.1826 s, batch 9.0957 s, draw 0.0682 s``, and its seven budgeted stages took 2,459 s: unit tests 202 s, characterise 1,348 s, lvf 174 s, constraint check 161 s, sigma check 110 s, skew study 120 s and signoff run 344 s, of which the six faults 338 s. Run AV, on commit 1a5d3c1 in the same way, took 2,421 s, with the benchmark line ``load 3.3374 s, transient 0.1663 s, search 0.1673 s, batch 9.1401 s, draw 0.0665 s`` and 2,372 s for the seven budgeted stages: unit tests 169 s, characterise 1,338 s, lvf 170 s, constraint check 145 s, sigma check 106 s, skew study 116 s and signoff run 328 s.
+Run AU, on commit 3693487 in the same way on a machine otherwise idle, took 2,514 s and ended with exit status 0. Its benchmark line read ``load 4.5995 s, transient 0.1827 s, search 0.1826 s, batch 9.0957 s, draw 0.0682 s``, and its seven budgeted stages took 2,459 s: unit tests 202 s, characterise 1,348 s, lvf 174 s, constraint check 161 s, sigma check 110 s, skew study 120 s and signoff run 344 s, of which the six faults 338 s. Run AV, on commit 1a5d3c1 in the same way, took 2,421 s, with the benchmark line ``load 3.3374 s, transient 0.1663 s, search 0.1673 s, batch 9.1401 s, draw 0.0665 s`` and 2,372 s for the seven budgeted stages: unit tests 169 s, characterise 1,338 s, lvf 170 s, constraint check 145 s, sigma check 106 s, skew study 116 s and signoff run 328 s. Run BA, on commit d2c1742 in the same way beside the release run AX on cores 2 to 7, took 2,880 s, with the benchmark line ``load 3.9015 s, transient 0.1769 s, search 0.1932 s, batch 10.4185 s, draw 0.0802 s`` and 2,816 s for the seven budgeted stages: unit tests 294 s, characterise 1,483 s, lvf 189 s, constraint check 174 s, sigma check 123 s, skew study 149 s and signoff run 404 s, of which the six faults 397 s. Its characterisation ran the same 18,465 constraint-search transients and 1,423 pulse-width runs of dfxtp_2 as run AR, and 569 inverter runs at the 525 points of inv_1. The unit tests gained tests/test_direct_delays.py, whose batch runs took about 70 s of the second pytest process.
 
 In run AT, on a copy of the CI build of run AQ on two cores, the Cinv length fault's own parts took 82.9 s for the clean check, 83.6 s for the remeasure and 99.5 s for the patched check, 266 s in all against its 5 minutes. Inside run AR's signoff the six faults took 329 s, against 159 s for five faults in run AM.
 
