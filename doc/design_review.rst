@@ -448,12 +448,12 @@ Findings of the repairs
      - Fix, or what stays open
      - Covered by
    * - P1
-     - edfxtp_1 clock-to-Q and CLK high pulse width ran with D a quarter span before the clock, inside its setup window, so cell_fall read 24 ps slow.
+     - edfxtp_1 clock-to-Q and CLK high pulse ran with D a quarter span before the clock, inside its setup window, so cell_fall read 24 ps slow.
      - high
      - D moves with the falling clock, half a span ahead.
-     - tests/test_direct_delays.py, tests/test_flop.py.
+     - tests/test_direct_delays.py, release run AX.
    * - P2
      - inv_1 cell_fall missed 5% inside a slow grid cell whose centre stood at the limit, since delay grids were refined to the limit itself.
      - medium
      - Delay and slew midpoints are held to 3.75% or 1.5 ps.
-     - tests/test_characterise.py, tests/test_direct_delays.py.
+     - tests/test_direct_delays.py, runs AW and AX.

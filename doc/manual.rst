@@ -1056,12 +1056,12 @@ Release build
 
 The cache key holds no path of the build folder, so a copy of build/cache in build/release/cache serves the cells that both builds hold.
 
-Run AN is the release whose library and models are committed. It began as ``make release WORKERS=6`` on a fresh clone of commit 095ffdf, pinned to cores 2 to 7 with ``taskset -c 2-7`` while runs AM and AO of .ci/run used cores 0 and 1, and was stopped after 111 minutes in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` without pinning, beside run AP on cores 0 and 1 for its first hour, and its characterisation ended 5,867 s later. The rounds of midpoint checks held 2,542, 3,082, 8,902, 9,298, 3,136 and 340 jobs. No table misses the 2 ps limit between grid points, and ``uglis liberty`` wrote all seven cells. The direct-run constraint check passed every point, 36 of 36 for each of dfxtp_2, dfrtp_1 and dfstp_4, 108 of 108 for sdfxbp_1 and 72 of 72 for edfxtp_1, so the settling window of the section Measurements mended the failures of run AE. The sigma check passed with the figures of the CI build, and the dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The first signoff run failed the rebuilt check alone, because the committed samples were those of run V, and ``make release`` stopped there. ``make release-samples`` then copied the library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib and the models of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 in verilog/. The second ``signoff run signoff/release.toml``, whose results follow, the kit report doc/kit_errors_release.txt and the Monte Carlo and sensitivity reports then ran in the same build with the Makefile's own commands.
+Run AX is the release whose library and models are committed, the first with the clock-to-Q runs of the section Measurements and the delay working bound of the section Grids. It began as ``make release WORKERS=6`` on a fresh clone of commit 06c0b0b, pinned to cores 2 to 7 with ``taskset -c 2-7`` while run AW and CI runs AZ and BA used cores 0 and 1, and was stopped after 114 minutes in the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` on all eight cores, and its characterisation ended 5,193 s later. The rounds of midpoint checks held 2,542, 3,242, 9,014, 9,330, 3,134 and 338 jobs. No table misses the limit between grid points, and ``uglis liberty`` wrote all seven cells. Every setup, hold, recovery, removal and low pulse-width table equals run AN's, grid and values. The clock-to-Q tables moved: edfxtp_1 cell_fall by up to 24.0 ps, dfstp_4 cell_rise by up to 3.6 ps, sdfxbp_1 by up to 2.1 ps and the others by under 1 ps. The CLK high pulse-width tables of dfxtp_2, dfrtp_1 and sdfxbp_1 moved by under 0.1 ps. That of edfxtp_1 fell by 23.9 ps at a 0.01 ns clock transition and by up to 1.4 ps elsewhere, and that of dfstp_4 rose by up to 3.6 ps, each on a grid that placed its added points elsewhere. The delay grids of inv_1 (11 by 11) and of the dfrtp_1 clear (9 by 10) gained points for the working bound. The dfxtp_2 and inv_1 groups equal those of the CI sample of run AW. The direct-run constraint check passed every point, 36 of 36 for each of dfxtp_2, dfrtp_1 and dfstp_4, 108 of 108 for sdfxbp_1 and 72 of 72 for edfxtp_1, and the sigma check passed 34 of 34 gated comparisons with the figures of CI run BA. The first signoff run failed the rebuilt check alone, because the committed samples were those of run AN, and it was stopped in its faults. ``make release-samples`` then copied the library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib and the models of dfrtp_1, dfstp_4, sdfxbp_1 and edfxtp_1 in verilog/, while that of dlxtn_1 came out unchanged. The second ``signoff run signoff/release.toml``, whose results follow, and the kit report doc/kit_errors_release.txt then ran in the same build with the Makefile's own commands. The skew stage and the Monte Carlo and sensitivity reports of ``make release`` were not run for run AX. doc/skew_release.txt is run AS's, whose constraint runs have not changed since, and the Monte Carlo and sensitivity reports name the commit that made them. Run AN is the release before those two changes. It began as ``make release WORKERS=6`` on a fresh clone of commit 095ffdf, pinned to cores 2 to 7 with ``taskset -c 2-7`` while runs AM and AO of .ci/run used cores 0 and 1, and was stopped after 111 minutes in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` without pinning, beside run AP on cores 0 and 1 for its first hour, and its characterisation ended 5,867 s later. The rounds of midpoint checks held 2,542, 3,082, 8,902, 9,298, 3,136 and 340 jobs. No table misses the 2 ps limit between grid points, and ``uglis liberty`` wrote all seven cells. The direct-run constraint check passed every point, 36 of 36 for each of dfxtp_2, dfrtp_1 and dfstp_4, 108 of 108 for sdfxbp_1 and 72 of 72 for edfxtp_1, so the settling window of the section Measurements mended the failures of run AE. The sigma check passed with the figures of the CI build, and the dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The first signoff run failed the rebuilt check alone, because the committed samples were those of run V, and ``make release`` stopped there. ``make release-samples`` then copied the library and models, which are the committed lib/release/uglis_tt_025C_1v80.lib and the models of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 in verilog/. The second ``signoff run signoff/release.toml``, whose results follow, the kit report doc/kit_errors_release.txt and the Monte Carlo and sensitivity reports then ran in the same build with the Makefile's own commands.
 
 .. list-table::
    :header-rows: 1
 
-   * - Check of signoff (run AN, second signoff run)
+   * - Check of signoff (run AX, second signoff run)
      - Result
    * - lock
      - 2 of 2 items pass
@@ -1074,57 +1074,57 @@ Run AN is the release whose library and models are committed. It began as ``make
    * - arcs
      - 176 of 176 items pass; the sigma groups are not simulated by the sign-off
    * - reference, delay and slew median against the kit
-     - 6.087% at tt_025C_1v80 over the seven cells, 2,124 entries (pass, bound 10%)
+     - 5.945% at tt_025C_1v80 over the seven cells (pass, bound 10%)
    * - goals, constraint median against the kit
-     - 11.529% at tt_025C_1v80 over the seven cells (pass, bound 20%)
+     - 11.524% at tt_025C_1v80 over the seven cells (pass, bound 20%)
    * - faults
-     - 6 of 6 entries caught, the Cinv length fault among them, in 329 s
+     - 6 of 6 entries caught, the Cinv length fault among them, in 307 s
    * - verdict
      - SIGNOFF OPEN: all that fails stands in signoff/pending
 
-The kit report of run AN gives each cell's median error against the kit's tables per arc class, from the sign-off's reference tables.
+The kit report of run AX gives each cell's median error against the kit's tables per arc class, from the sign-off's reference tables.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cell (run AN)
+   * - Cell (run AX)
      - Delays
      - Slews
      - Constraints
    * - dfxtp_2
-     - 2.415% (98 entries)
-     - 4.587% (98)
+     - 2.411% (98 entries)
+     - 4.588% (98)
      - 11.438% (458)
    * - dfrtp_1
-     - 3.209% (147)
-     - 6.681% (147)
+     - 1.518% (188)
+     - 6.313% (188)
      - 11.839% (840)
    * - dfstp_4
-     - 2.541% (147)
-     - 9.036% (147)
-     - 17.201% (565)
+     - 2.056% (147)
+     - 9.028% (147)
+     - 17.165% (564)
    * - sdfxbp_1
-     - 2.904% (196)
-     - 7.725% (196)
+     - 2.888% (196)
+     - 7.728% (196)
      - 8.342% (1,640)
    * - edfxtp_1
-     - 5.021% (98)
-     - 8.567% (98)
-     - 12.228% (1,924)
+     - 4.717% (98)
+     - 8.310% (98)
+     - 12.221% (1,923)
    * - dlxtn_1
      - 7.767% (196)
      - 7.678% (196)
      - 14.555% (455)
    * - inv_1
-     - 18.944% (180)
-     - 6.063% (180)
+     - 19.131% (242)
+     - 6.393% (242)
      - none
    * - all seven
-     - 4.880% (1,062)
-     - 7.023% (1,062)
-     - 11.529% (5,882)
+     - 4.706% (1,165)
+     - 6.897% (1,165)
+     - 11.523% (5,880)
 
-The grids of run AN keep 58 intervals of 19 tables of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 between the 1.5 ps working bound and the 2 ps limit, the largest 1.97 ps in SCE hold_rising rise of sdfxbp_1 at (0.875 ns, 0.163125 ns) and in DE hold_rising rise of edfxtp_1 at (0.285625 ns, 1.3125 ns), each listed in signoff/pending.
+The grids of run AX keep 58 intervals of 19 constraint and pulse-width tables of dfrtp_1, dfstp_4, sdfxbp_1, edfxtp_1 and dlxtn_1 between the 1.5 ps working bound and the 2 ps limit, the largest 1.97 ps in SCE hold_rising rise and CLK min_pulse_width rise of sdfxbp_1 and in DE hold_rising rise of edfxtp_1, and one interval of the dfrtp_1 clear delay between the 3.75% working bound and the 5% limit, fall_transition at (1.5 ns, 0.027313308 pF) off by 7.37 ps against 6.32 ps, each listed in signoff/pending.
 
 Run AE is the release with the six cells and the midpoint rule of the section Grids. It began as ``make release WORKERS=6`` on a fresh clone of commit 8e83651 at 18:50, pinned to cores 2 to 7 while runs AF and AG of .ci/run used cores 0 and 1, and was stopped at 20:47 in the full searches after the third round of midpoint checks. It was taken up again from its cache in the same clone as ``make release WORKERS=8`` on all eight cores, since the measurement code of the later commits is the same and so are the cache keys, and its characterisation ended at about 22:26. The rounds of midpoint checks held 2,542, 3,082, 8,852, 9,448, 3,598 and 266 jobs, against run AC's 2,542, 3,082, 8,760, 11,028 and 8,672 before it was stopped. No table misses the 2 ps limit between grid points when the refinement stops, and ``uglis liberty`` wrote all seven cells. edfxtp_1 DE hold rise holds 17 by 20 points where run AC reached 31 by 28, and 11 of its intervals keep misses between 1.5 ps and 1.97 ps. The dfxtp_2 and inv_1 groups of the release library equal those of the CI sample. The direct-run constraint check then passed 36 of 36 points of dfxtp_2, dfrtp_1 and dfstp_4, but 99 of 108 of sdfxbp_1 and failed points of edfxtp_1, so ``make release`` stopped there, before the sigma check and the signoff run. Every failure lies at the fastest transitions, at (0.01 ns, 0.01 ns) or (0.07 ns, 0.07 ns) and once at (0.01 ns, 1.5 ns). In the hold rise tables of D, SCD and SCE of sdfxbp_1 and in D hold rise and hold fall of edfxtp_1 the outside run passes under every variant, so the written hold lies more than 2 ps above the direct runs' figure there. In SCD setup fall of sdfxbp_1 and D setup fall of edfxtp_1 the inside run, 2 ps above the written value, fails by 0.07 ps to 1.82 ps past its clock-to-Q limit, so the written setup lies more than 2 ps below the direct runs' figure there. The cause was the searches' settling window, whose phases of about 0.6 ns at those transitions left internal nodes of the two cells' input multiplexers unsettled (section Measurements, design review C13). Its library and models were not committed.
 

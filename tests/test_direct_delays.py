@@ -22,9 +22,6 @@ SETTLED_SHARE = 0.1
 SUPPLIES = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
 INVERTER = "sky130_fd_sc_hd__inv_1"
 ENABLE_FLOP = "sky130_fd_sc_hd__edfxtp_1"
-# cases that the committed release library misses until make release writes it again (signoff/pending plan:release)
-LISTED_MISSES = {"release inv_1 cell_fall", "release edfxtp_1 cell_fall 0.0005", "release edfxtp_1 cell_fall 0.00132",
-                 "release edfxtp_1 CLK high pulse"}
 
 pytestmark = pytest.mark.simulation
 
@@ -101,14 +98,6 @@ def within_limit(written, direct):
     return abs(written - direct) <= tables.allowed_error(direct, *DELAY_LIMIT)
 
 
-def verdict(passed, case, detail):
-    """A listed miss must still miss and is then an expected failure; any other case must pass."""
-    if case in LISTED_MISSES:
-        assert not passed, f"{case} now passes ({detail}); take it off LISTED_MISSES and signoff/pending"
-        pytest.xfail(f"{case} misses, listed in signoff/pending: {detail}")
-    assert passed, detail
-
-
 @pytest.mark.parametrize("library", ["ci", "release"])
 def test_inverter_fall_inside_a_slow_grid_cell_agrees_with_a_direct_run(tmp_path, library):
     transition, load = 1.35, 0.0056
@@ -121,7 +110,7 @@ def test_inverter_fall_inside_a_slow_grid_cell_agrees_with_a_direct_run(tmp_path
     written = tables.lookup(written_table(library, INVERTER, "Y", "A", "combinational", "cell_fall"), transition, load)
     detail = f"inv_1 cell_fall at ({transition} ns, {load} pF) written {written * 1e3:.2f} ps, direct {direct * 1e3:.2f} ps"
     print(f"{library}: {detail}")
-    verdict(within_limit(written, direct), f"{library} inv_1 cell_fall", detail)
+    assert within_limit(written, direct), detail
 
 
 def enable_flop_fall(folder, slew, load, lead):
@@ -147,7 +136,7 @@ def test_enable_flop_clock_to_q_fall_at_the_fastest_clock_agrees_with_runs_whose
     detail = (f"edfxtp_1 cell_fall at ({slew} ns, {load} pF) written {written * 1e3:.2f} ps, "
               f"direct {direct[0] * 1e3:.2f} and {direct[1] * 1e3:.2f} ps")
     print(detail)
-    verdict(all(within_limit(written, value) for value in direct), f"release edfxtp_1 cell_fall {load}", detail)
+    assert all(within_limit(written, value) for value in direct), detail
 
 
 def enable_flop_captures(folder, slew, width, value):
@@ -172,4 +161,4 @@ def test_enable_flop_clock_high_pulse_width_at_the_fastest_clock_agrees_with_dir
     detail = (f"edfxtp_1 CLK high pulse written {written * 1e12:.2f} ps, captures 1 and 0 at +{margin * 1e12:.2f} ps "
               f"{inside}, at -{margin * 1e12:.2f} ps {outside}")
     print(detail)
-    verdict(all(inside) and not all(outside), "release edfxtp_1 CLK high pulse", detail)
+    assert all(inside) and not all(outside), detail

@@ -22,13 +22,13 @@ module sky130_fd_sc_hd__dfrtp_1 (CLK, D, RESET_B, Q);
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.374988, 0.411928);
+        (posedge CLK => (Q +: D)) = (0.375007, 0.412035);
         (negedge RESET_B => (Q +: 1'b0)) = (0.232918);
         $setuphold(posedge CLK &&& RESET_B, posedge D, 0.076132, -0.044916, notifier);
         $setuphold(posedge CLK &&& RESET_B, negedge D, 0.123313, -0.038124, notifier);
         $recovery(posedge RESET_B, posedge CLK, 0, notifier);
         $removal(posedge RESET_B, posedge CLK, 0.321803, notifier);
-        $width(posedge CLK &&& RESET_B, 0.168417, 0, notifier);
+        $width(posedge CLK &&& RESET_B, 0.168454, 0, notifier);
         $width(negedge CLK &&& RESET_B, 0.251028, 0, notifier);
         $width(negedge RESET_B, 0.344252, 0, notifier);
     endspecify

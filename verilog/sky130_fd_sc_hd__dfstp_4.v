@@ -22,13 +22,13 @@ module sky130_fd_sc_hd__dfstp_4 (CLK, D, SET_B, Q);
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.613736, 0.505208);
+        (posedge CLK => (Q +: D)) = (0.617323, 0.505207);
         (negedge SET_B => (Q +: 1'b1)) = (0.449125);
         $setuphold(posedge CLK &&& SET_B, posedge D, 0.053584, -0.042609, notifier);
         $setuphold(posedge CLK &&& SET_B, negedge D, 0.079165, -0.0166, notifier);
         $recovery(posedge SET_B, posedge CLK, 0, notifier);
         $removal(posedge SET_B, posedge CLK, 0.171503, notifier);
-        $width(posedge CLK &&& SET_B, 0.29039, 0, notifier);
+        $width(posedge CLK &&& SET_B, 0.293694, 0, notifier);
         $width(negedge CLK &&& SET_B, 0.257754, 0, notifier);
         $width(negedge SET_B, 0.248081, 0, notifier);
     endspecify

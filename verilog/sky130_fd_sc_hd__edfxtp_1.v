@@ -19,12 +19,12 @@ module sky130_fd_sc_hd__edfxtp_1 (CLK, D, DE, Q);
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.377963, 0.409526);
+        (posedge CLK => (Q +: D)) = (0.378038, 0.408569);
         $setuphold(posedge CLK &&& DE, posedge D, 0.126533, -0.111829, notifier);
         $setuphold(posedge CLK &&& DE, negedge D, 0.311726, -0.206745, notifier);
         $setuphold(posedge CLK, posedge DE, 0.341301, -0.119429, notifier);
         $setuphold(posedge CLK, negedge DE, 0.235787, -0.192952, notifier);
-        $width(posedge CLK, 0.30347, 0, notifier);
+        $width(posedge CLK, 0.302567, 0, notifier);
         $width(negedge CLK, 0.283974, 0, notifier);
     endspecify
 endmodule

@@ -22,15 +22,15 @@ module sky130_fd_sc_hd__sdfxbp_1 (CLK, D, SCD, SCE, Q, Q_N);
     assign Q_N = ~IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.35355, 0.358091);
-        (posedge CLK => (Q_N +: ~D)) = (0.424406, 0.391554);
+        (posedge CLK => (Q +: D)) = (0.353595, 0.358791);
+        (posedge CLK => (Q_N +: ~D)) = (0.425097, 0.391599);
         $setuphold(posedge CLK &&& ~SCE, posedge D, 0.130798, -0.087196, notifier);
         $setuphold(posedge CLK &&& ~SCE, negedge D, 0.20817, -0.101015, notifier);
         $setuphold(posedge CLK &&& SCE, posedge SCD, 0.153172, -0.109208, notifier);
         $setuphold(posedge CLK &&& SCE, negedge SCD, 0.266479, -0.139951, notifier);
         $setuphold(posedge CLK, posedge SCE, 0.267398, -0.096637, notifier);
         $setuphold(posedge CLK, negedge SCE, 0.219022, -0.108734, notifier);
-        $width(posedge CLK, 0.172493, 0, notifier);
+        $width(posedge CLK, 0.172521, 0, notifier);
         $width(negedge CLK, 0.268016, 0, notifier);
     endspecify
 endmodule
